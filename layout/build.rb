@@ -1,0 +1,90 @@
+# encoding: utf-8
+# ---------------------------------------------------------------------------
+# build.rb
+# Draws one cell and writes its GDS
+# ---------------------------------------------------------------------------
+
+require "fileutils"
+
+here = File.dirname(File.expand_path(__FILE__))
+%w[row devices wiring cell].each { |part| require File.join(here, part) }
+
+def fail_build(message)
+  $stderr.puts "layout: error: #{message}"
+  exit 1
+end
+
+# ---------------------------------------------------------------------------
+# Arguments
+# ---------------------------------------------------------------------------
+
+name   = defined?($cell) ? $cell.to_s : ""
+out    = defined?($out) ? $out.to_s : "build/gds"
+source = defined?($source) ? $source.to_s : "cells"
+kit    = defined?($kit) ? $kit.to_s : "ihp-sg13g2"
+fail_build("no cell given (-rd cell=NAME)") if name.empty?
+
+overrides = {}
+if defined?($params) && !$params.to_s.empty?
+  $params.to_s.split(",").each do |pair|
+    key, value = pair.split("=", 2)
+    unless value && value =~ /\A\d+(\.\d+)?\z/
+      fail_build("parameter '#{pair}' is not NAME=WIDTH_UM")
+    end
+    overrides[key.strip.to_sym] = (value.to_f * 1000).round
+  end
+end
+
+# A failed build must not leave an older GDS behind as if it were good
+target = File.join(out, "#{name}.gds")
+File.delete(target) if File.exist?(target)
+
+# ---------------------------------------------------------------------------
+# Kit
+# ---------------------------------------------------------------------------
+
+pdk_root = ENV["PDK_ROOT"].to_s
+fail_build("PDK_ROOT is not set") if pdk_root.empty?
+fail_build("PDK_ROOT #{pdk_root} is not a folder") unless File.directory?(pdk_root)
+kit_tech = File.join(pdk_root, kit, "libs.tech", "klayout")
+fail_build("kit #{kit} has no KLayout set-up under #{pdk_root}") unless File.directory?(kit_tech)
+if RBA::Library.library_by_name(Whittle::Devices::LIBRARY).nil?
+  fail_build("PCell library #{Whittle::Devices::LIBRARY} is not loaded; set KLAYOUT_PATH to #{kit_tech}")
+end
+
+# ---------------------------------------------------------------------------
+# Draw
+# ---------------------------------------------------------------------------
+
+path = File.join(source, name, "#{name}.rb")
+fail_build("unknown cell #{name}: no #{path}") unless File.exist?(path)
+
+layout = RBA::Layout.new
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+
+begin
+  load path
+  cell = Whittle::Cells.build(layout, name, overrides)
+rescue StandardError => error
+  fail_build(error.message)
+end
+
+[Whittle::Layers::ACTIV, Whittle::Layers::GATPOLY, Whittle::Layers::METAL1].each do |spec|
+  if cell.bbox_per_layer(layout.layer(*spec)).empty?
+    fail_build("cell #{name} has nothing on layer #{spec.join('/')}")
+  end
+end
+
+# ---------------------------------------------------------------------------
+# Write
+# ---------------------------------------------------------------------------
+
+FileUtils.mkdir_p(out)
+partial = "#{target}.partial"
+options = RBA::SaveLayoutOptions.new
+options.format = "GDS2"
+options.write_context_info = false
+layout.write(partial, options)
+File.rename(partial, target)
+puts "layout: wrote #{target}"
