@@ -27,25 +27,24 @@ module Whittle
   # -------------------------------------------------------------------------
 
   module Row
-    HEIGHT        = 3780
-    SITE          = 480
+    HEIGHT         = 3780
+    SITE           = 480
 
-    VSS_RAIL      = [-220, 220]
-    VDD_RAIL      = [3560, 4000]
-    SUB_TAP       = [-150, 150]
-    SUB_TAP_PSD   = [-180, 180]
-    WELL_TAP      = [3630, 3930]
-    NWELL         = [1750, 4170]
-    NWELL_PAST    = 240
-    PSD           = [1760, 3600]
-    PSD_PAST      = 70
+    VSS_RAIL       = [-220, 220]
+    VDD_RAIL       = [3560, 4000]
+    SUB_TAP        = [-150, 150]
+    SUB_TAP_PSD    = [-180, 180]
+    WELL_TAP       = [3630, 3930]
+    NWELL          = [1750, 4170]
+    NWELL_PAST     = 240
+    PSD            = [1760, 3600]
+    PSD_PAST       = 70
 
-    TAP_CONT      = 160
-    TAP_CONT_Y    = [-80, 3700]
+    TAP_CONT       = 160
+    TAP_CONT_Y     = [-80, 3700]
     TAP_CONT_PITCH = 480
-    TAP_CONT_OFF  = 160
+    TAP_CONT_OFF   = 160
 
-    # Draw rails, taps, wells, implant and boundary for a cell of width nm.
     def self.draw(layout, cell, width)
       unless width > 0 && width % SITE == 0
         raise ArgumentError, "cell #{cell.name}: width #{width} nm is not a positive multiple of the #{SITE} nm site"

@@ -1,0 +1,71 @@
+# ---------------------------------------------------------------------------
+# Makefile
+# Build and check the whittle-tree library
+# ---------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+VENV     := build/venv
+CELLS    := $(notdir $(wildcard cells/wt_*))
+GDS      := $(CELLS:%=build/gds/%.gds)
+LEF      := $(CELLS:%=build/lef/%.lef)
+LAYOUT   := $(wildcard layout/*.rb)
+
+export PDK_ROOT
+
+.PHONY: all cells lef views lib verilog block study doc tree64-full check test signoff clean
+.SECONDEXPANSION:
+
+all: cells lef
+
+# ---------------------------------------------------------------------------
+# Layout and LEF
+# ---------------------------------------------------------------------------
+
+cells: $(GDS)
+
+build/gds/%.gds: cells/$$*/$$*.rb $(LAYOUT)
+	$(PYTHON) -m whittle.layout gds $*
+
+lef: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl layout/lef.tcl
+	$(PYTHON) -m whittle.layout lef $*
+
+# Copy rebuilt LEF over the committed views, after a layout change
+views: lef
+	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+
+# ---------------------------------------------------------------------------
+# Parts of the first release not built yet
+# ---------------------------------------------------------------------------
+
+lib verilog block study doc tree64-full:
+	@echo "make $@: not built yet, see the whittle-tree rows of signoff/pending" >&2
+	@exit 1
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+$(VENV)/bin/pytest: tests/requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet -r tests/requirements.txt
+	touch $@
+
+check: all
+	@$(MAKE) --no-print-directory test
+	@$(MAKE) --no-print-directory signoff
+
+test: $(VENV)/bin/pytest
+	@start=$$(date +%s); \
+	$(VENV)/bin/python -m pytest -q tests; status=$$?; \
+	echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
+
+signoff: all
+	@start=$$(date +%s); \
+	signoff run signoff/whittle.toml; status=$$?; \
+	echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,115 @@
+# ---------------------------------------------------------------------------
+# test_layout_build.py
+# Layout build on good and bad input
+# ---------------------------------------------------------------------------
+
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from whittle import layout
+from whittle.layout import LayoutError, ROOT
+
+CASES = ROOT / "tests" / "cases" / "layout"
+
+
+@pytest.fixture
+def out(tmp_path):
+    folder = tmp_path / "gds"
+    folder.mkdir()
+    return folder
+
+
+def stale(out, cell):
+    path = out / f"{cell}.gds"
+    path.write_text("left by an earlier build")
+    return path
+
+
+# ---------------------------------------------------------------------------
+# Normal build
+# ---------------------------------------------------------------------------
+
+def test_builds_tgmux2(out):
+    gds = layout.build_gds("wt_tgmux2_1", out)
+    assert gds.stat().st_size > 1000
+    assert not list(out.glob("*.partial"))
+
+
+# ---------------------------------------------------------------------------
+# Kit missing
+# ---------------------------------------------------------------------------
+
+def test_pdk_root_unset(out, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    gds = stale(out, "wt_tgmux2_1")
+    with pytest.raises(LayoutError, match="PDK_ROOT is not set"):
+        layout.build_gds("wt_tgmux2_1", out)
+    assert gds.exists()  # nothing ran, so nothing was touched
+
+
+def test_unknown_kit(out):
+    with pytest.raises(LayoutError, match="kit nokit is not under PDK_ROOT"):
+        layout.build_gds("wt_tgmux2_1", out, kit="nokit")
+    assert not (out / "wt_tgmux2_1.gds").exists()
+
+
+def test_ruby_stops_without_pdk_root(out):
+    gds = stale(out, "wt_tgmux2_1")
+    environ = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    result = subprocess.run(
+        ["klayout", "-zz", "-rd", "cell=wt_tgmux2_1", "-rd", f"out={out}",
+         "-r", str(ROOT / "layout" / "build.rb")],
+        env=environ, cwd=ROOT, text=True, capture_output=True)
+    assert result.returncode != 0
+    assert "PDK_ROOT is not set" in result.stderr
+    assert not gds.exists()
+
+
+def test_pcell_library_missing(out, tmp_path, monkeypatch):
+    # a kit tree with an empty KLayout set-up loads no SG13_dev
+    fake = tmp_path / "pdk"
+    (fake / "ihp-sg13g2" / "libs.tech" / "klayout").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(fake))
+    gds = stale(out, "wt_tgmux2_1")
+    with pytest.raises(LayoutError, match="PCell library SG13_dev is not loaded"):
+        layout.build_gds("wt_tgmux2_1", out)
+    assert not gds.exists()
+
+
+# ---------------------------------------------------------------------------
+# Bad generators and requests
+# ---------------------------------------------------------------------------
+
+def test_empty_pcell(out):
+    gds = stale(out, "case_zero_fingers")
+    with pytest.raises(LayoutError, match="drew an empty cell"):
+        layout.build_gds("case_zero_fingers", out, source=CASES)
+    assert not gds.exists()
+    assert not list(out.glob("*.partial"))
+
+
+def test_unknown_cell(out):
+    gds = stale(out, "wt_nosuch_1")
+    with pytest.raises(LayoutError, match="unknown cell wt_nosuch_1"):
+        layout.build_gds("wt_nosuch_1", out)
+    assert not gds.exists()
+
+
+def test_source_defines_other_cell(out):
+    with pytest.raises(LayoutError, match="unknown cell case_misnamed"):
+        layout.build_gds("case_misnamed", out, source=CASES)
+    assert not (out / "case_misnamed.gds").exists()
+
+
+@pytest.mark.parametrize("params, message", [
+    ({"tg_wn": "wide"}, "is not NAME=WIDTH_UM"),
+    ({"tg_wl": "0.74"}, "unknown parameters tg_wl"),
+    ({"tg_wn": "1.48"}, "need folded TG devices"),
+])
+def test_bad_parameters(out, params, message):
+    with pytest.raises(LayoutError, match=message):
+        layout.build_gds("wt_tgmux2_1", out, params=params)
+    assert not (out / "wt_tgmux2_1.gds").exists()
