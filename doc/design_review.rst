@@ -109,15 +109,20 @@ the cases, and section 2.2 the runs.
      - A bare TG mux driven by a real gate charges its output load through
        that gate. Liberty tables measured from an ideal source, added to the
        gate's delay into a fixed pin capacitance, leave that time out.
-     - See section 2.2.
-     - See section 2.2.
+     - Pass outputs carry a max_capacitance in Liberty, and each data pin's
+       capacitance includes that load seen through the on TG. Select arcs
+       carry a margin measured with sg13g2_inv_1 driving the data pins, and
+       the block's STA applies it.
+     - Holds, see section 2.2. Not built yet,
+       ``whittle-tree:case:driver-load``.
    * - 2
      - Without arcs from S_N, STA cannot see a complement that arrives late or
        early, and a late S_N leaves both TGs on.
      - The characteriser writes arcs from S_N and from EN_N as well as from S
        and EN, each with its partner switching, so that STA takes the later
        pin for setup and the earlier for hold.
-     - Not built yet, ``whittle-tree:case:select-arcs``.
+     - Holds, see section 2.2. Not built yet,
+       ``whittle-tree:case:select-arcs``.
    * - 3
      - The logic views ignore S_N, so a netlist that ties S_N to S simulates
        correctly while the silicon shorts A0 to A1.
@@ -127,3 +132,85 @@ the cases, and section 2.2 the runs.
      - wt_tgmux2_1.v drives X for S = S_N, tested in
        ``tests/test_views.py``. The block simulation is not built yet,
        ``whittle-tree:case:block-select-pairs``.
+
+2.2 Runs
+~~~~~~~~
+
+Cases 1 and 2 were simulated with ``bash tests/cases/review/run.sh`` on commit
+5f3fd68 on 2026-12-19, after ``signoff extract signoff/whittle.toml
+wt_tgmux2_1 sg13g2_inv_1``. Both decks use the extracted netlists, the kit's
+typical models at 1.20 V and 25 C, and ideal inputs with a 50 ps slew from 20%
+to 80%. Delays are between 50% points.
+
+For case 1, S selects A0 and A1 is held low. The table below compares the sum
+that STA would form, the ideal-ramp delay from A0 to Y plus the delay of
+sg13g2_inv_1 into A0 with the TG off, with the delay through sg13g2_inv_1 and
+the on TG together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Y edge
+     - Load on Y
+     - Ramp to Y (ps)
+     - inv_1 to A0 (ps)
+     - STA sum (ps)
+     - inv_1 to Y (ps)
+     - Missing (ps)
+   * - rise
+     - 0.1 pF
+     - 207.1
+     - 33.8
+     - 240.9
+     - 485.1
+     - 244.1
+   * - fall
+     - 0.1 pF
+     - 185.3
+     - 32.1
+     - 217.5
+     - 385.1
+     - 167.6
+   * - rise
+     - 10 fF
+     - 39.7
+     - 33.8
+     - 73.5
+     - 99.8
+     - 26.3
+   * - fall
+     - 10 fF
+     - 39.1
+     - 32.1
+     - 71.3
+     - 85.3
+     - 14.0
+
+The case holds. The review's hand estimate of 0.69 times 3 kohm times
+0.1 pF, 207 ps, lies between the rising and the falling figure, which differ
+because the inverter's PMOS is weaker than its NMOS. The missing time scales
+with the load, so a bound on the pass output's load bounds the error.
+
+For case 2, A0 is held low and A1 high with 10 fF on Y while S rises. The
+table below gives the time at which Y crosses 50%, counted from S's 50% point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - S_N edge
+     - Y crossing (ps)
+     - Change (ps)
+   * - 150 ps after S
+     - 186.7
+     - +134.8
+   * - with S
+     - 51.9
+     - 0
+   * - 150 ps before S
+     - -85.8
+     - -137.7
+
+The case holds. While S_N is late both NMOS conduct and A0's NMOS holds Y at
+0.31 V, and while it is early both PMOS conduct and A1's PMOS pulls Y to
+1.11 V. Almost the whole skew reaches Y in both directions. Only a rising Y
+was run, and the contention current during the overlap was not measured.

@@ -100,11 +100,25 @@ The folders are laid out as below.
 
 ### 7.1 CI stage times
 
-The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from one run of `bash .ci/run` on a clean clone.
+The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 5f3fd68 on 2026-12-19, on an eight-core machine. The check stage holds pytest and signoff.
 
 | stage | time |
 |---|---|
-| install | not measured yet |
-| library | not measured yet |
-| pytest | not measured yet |
-| signoff | not measured yet |
+| install (apt, venv, pip) | 18 s |
+| library (GDS and LEF of two cells) | 13 s |
+| pytest | 34 s |
+| signoff run | 28 s |
+| check (pytest and signoff run) | 62 s |
+
+### 7.2 Cell areas
+
+The areas below are signoff's boundary areas from the same run, beside the kit cells that each one replaces.
+
+| cell | area (um2) | kit cell replaced | kit area (um2) |
+|---|---|---|---|
+| wt_tgmux2_1 | 10.886 | sg13g2_mux2_1 | 18.144 |
+| wt_selbuf_4 | 18.144 | two sg13g2_inv_4 | 21.773 |
+
+### 7.3 Review cases
+
+The decks in tests/cases/review/ simulate two cases of the second plan review on the extracted wt_tgmux2_1 and sg13g2_inv_1 at tt. `bash tests/cases/review/run.sh` runs them after `signoff extract signoff/whittle.toml wt_tgmux2_1 sg13g2_inv_1`, and doc/design_review.rst gives their figures and the rules they set for the characteriser.
