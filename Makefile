@@ -53,9 +53,12 @@ $(VENV)/bin/pytest: tests/requirements.txt
 	$(VENV)/bin/python -m pip install --quiet -r tests/requirements.txt
 	touch $@
 
+# Both stages run, and either failing fails the check
 check: all
-	@$(MAKE) --no-print-directory test
-	@$(MAKE) --no-print-directory signoff
+	@status=0; \
+	$(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	exit $$status
 
 test: $(VENV)/bin/pytest
 	@start=$$(date +%s); \
