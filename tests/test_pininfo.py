@@ -30,3 +30,9 @@ def test_bad_schematics_fail(cell, message):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(LayoutError, match="no schematic"):
         pininfo(tmp_path / "none.cdl", "good_mux")
+
+
+def test_bad_param_fails_on_the_command_line(capsys):
+    from whittle.layout import main
+    assert main(["gds", "wt_tgmux2_1", "--param", "tg_wn"]) == 1
+    assert "is not NAME=UM" in capsys.readouterr().err

@@ -52,14 +52,20 @@ def pininfo(cdl_path, cell):
     if not path.is_file():
         raise LayoutError(f"no schematic {path}")
 
-    ports, directions = None, {}
+    ports, directions, inside = None, {}, False
     for line in path.read_text().splitlines():
-        match = SUBCKT.match(line.strip())
-        if match and match.group(1) == cell:
-            ports = match.group(2).split()
+        line = line.strip()
+        match = SUBCKT.match(line)
+        if match:
+            inside = match.group(1) == cell
+            if inside:
+                ports = match.group(2).split()
             continue
-        match = PININFO.match(line.strip())
-        if match and ports is not None and not directions:
+        if line.upper().startswith(".ENDS"):
+            inside = False
+            continue
+        match = PININFO.match(line)
+        if match and inside and not directions:
             for entry in match.group(1).split():
                 name, _, code = entry.partition(":")
                 if code not in DIRECTIONS:
@@ -147,6 +153,9 @@ def main(argv=None):
 
     try:
         if args.view == "gds":
+            bad = [p for p in args.param if "=" not in p]
+            if bad:
+                raise LayoutError(f"--param {bad[0]!r} is not NAME=UM")
             params = dict(p.split("=", 1) for p in args.param)
             path = build_gds(args.cell, args.out or "build/gds", args.source, params, args.kit)
         else:

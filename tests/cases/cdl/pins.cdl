@@ -4,6 +4,13 @@
 *.PININFO A0:I A1:I S:I S_N:I Y:O VDD:B VSS:B
 .ENDS
 
+.SUBCKT no_info Y A VDD VSS
+.ENDS
+
+.SUBCKT full_info Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+.ENDS
+
 .SUBCKT short_info Y A VDD VSS
 *.PININFO A:I Y:O VDD:B
 .ENDS
@@ -12,5 +19,3 @@
 *.PININFO A:I Y:Q VDD:B VSS:B
 .ENDS
 
-.SUBCKT no_info Y A VDD VSS
-.ENDS
