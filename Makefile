@@ -3,17 +3,18 @@
 # Build and check the whittle-tree library
 # ---------------------------------------------------------------------------
 
-PDK_ROOT ?= /opt/pdk
-PYTHON   ?= python3
-VENV     := build/venv
-CELLS    := $(notdir $(wildcard cells/wt_*))
-GDS      := $(CELLS:%=build/gds/%.gds)
-LEF      := $(CELLS:%=build/lef/%.lef)
-LAYOUT   := $(wildcard layout/*.rb)
+PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+PYTHON    ?= python3
+VENV      := build/venv
+CELLS     := $(notdir $(wildcard cells/wt_*))
+GDS       := $(CELLS:%=build/gds/%.gds)
+LEF       := $(CELLS:%=build/lef/%.lef)
+LAYOUT    := $(wildcard layout/*.rb)
 
-export PDK_ROOT
+export PDK_ROOT FLOW_HOME
 
-.PHONY: all cells lef views lib verilog block study doc tree64-full check test signoff clean
+.PHONY: all cells lef views pinaccess lib verilog block study doc tree64-full check test signoff clean
 .SECONDEXPANSION:
 
 all: cells lef
@@ -35,6 +36,10 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl layout/lef.tcl
 # Copy rebuilt LEF over the committed views, after a layout change
 views: lef
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+
+# OpenROAD pin access of the committed LEF of every cell
+pinaccess:
+	$(PYTHON) -m whittle.pinaccess
 
 # ---------------------------------------------------------------------------
 # Parts of the first release not built yet

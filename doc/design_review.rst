@@ -214,3 +214,38 @@ The case holds. While S_N is late both NMOS conduct and A0's NMOS holds Y at
 0.31 V, and while it is early both PMOS conduct and A1's PMOS pulls Y to
 1.11 V. Almost the whole skew reaches Y in both directions. Only a rising Y
 was run, and the contention current during the overlap was not measured.
+
+3. Cases found on the landed cells
+----------------------------------
+
+The landed cells passed every drawn check of the sign-off and still did not
+route. The table below keeps the case, its severity, the fix and the tests
+that now cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - In an OpenROAD-flow-scripts run on ihp-sg13g2, global routing stopped
+       with DRT-0073 (no access point) on S of wt_tgmux2_1, a 0.16 um Metal1
+       strap 0.18 um from the A0 and Y straps, and on S_N of wt_selbuf_4, a
+       Metal1 slab 1.83 um wide that the tech LEF's MINIMUMCUT 2 WIDTH 1.4
+       refuses a single Via1. The pin access test on the LEF of commit
+       4638feb found no access point on S of wt_tgmux2_1 and on S_N of
+       wt_selbuf_4 in all 28 placements of each, and took 11 minutes on
+       wt_selbuf_4 against 28 seconds on wt_tgmux2_1.
+     - high
+     - Every signal pin carries a Metal1 pad that takes a Via1 landing clear
+       of all other Metal1, no pin metal is 1.4 um wide in both directions,
+       and the pin boxes cover all of their net's Metal1. The layout build
+       refuses a cell that breaks any of the three, and both cells were
+       redrawn to them.
+     - The pin access test of every library cell in
+       ``tests/test_pin_access.py``, with its unreachable and pad cases, and
+       the pin rule cases in ``tests/test_layout_build.py``.

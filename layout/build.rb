@@ -7,7 +7,7 @@
 require "fileutils"
 
 here = File.dirname(File.expand_path(__FILE__))
-%w[row devices wiring cell].each { |part| require File.join(here, part) }
+%w[row devices wiring pins cell].each { |part| require File.join(here, part) }
 
 def fail_build(message)
   $stderr.puts "layout: error: #{message}"
@@ -75,6 +75,17 @@ end
     fail_build("cell #{name} has nothing on layer #{spec.join('/')}")
   end
 end
+
+# ---------------------------------------------------------------------------
+# Pin access
+# ---------------------------------------------------------------------------
+
+begin
+  problems = Whittle::Pins.check(layout, cell)
+rescue StandardError => error
+  fail_build("pin check of #{name} stopped: #{error.message}")
+end
+fail_build("cell #{name}: #{problems.join('; ')}") unless problems.empty?
 
 # ---------------------------------------------------------------------------
 # Write

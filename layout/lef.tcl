@@ -65,4 +65,20 @@ property LEFsymmetry "X Y"
 
 # Pins are the labelled Metal1 boxes alone, so poly goes to OBS
 lef write $lef -pinonly
+
+# ---------------------------------------------------------------------------
+# One PORT per pin
+# ---------------------------------------------------------------------------
+
+# Magic writes each labelled box as a PORT of its own. A pin's boxes abut,
+# so they are joined into one PORT as in the kit's LEF. With a PORT per box
+# OpenROAD's pin access on wt_tgmux2_1 took five times as long.
+set handle [open $lef]
+set text [read $handle]
+close $handle
+regsub -all {\n    END\n    PORT\n} $text "\n" text
+set handle [open $lef w]
+puts -nonewline $handle $text
+close $handle
+
 quit -noprompt

@@ -59,10 +59,6 @@ module Whittle
     def self.metal1(layout, cell, x0, y0, x1, y1)
       box(layout, cell, Layers::METAL1, x0, y0, x1, y1)
     end
-
-    def self.pin(layout, cell, name, x0, y0, x1, y1)
-      Row.pin(layout, cell, name, RBA::Box.new(snap(x0), snap(y0), snap(x1), snap(y1)))
-    end
   end
 
 end

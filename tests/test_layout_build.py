@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -113,3 +114,60 @@ def test_bad_parameters(out, params, message):
     with pytest.raises(LayoutError, match=message):
         layout.build_gds("wt_tgmux2_1", out, params=params)
     assert not (out / "wt_tgmux2_1.gds").exists()
+
+
+# ---------------------------------------------------------------------------
+# Pin access check
+# ---------------------------------------------------------------------------
+
+LANDING = "pin A has no pin box that takes a 0.29 x 0.21 um Via1 landing"
+
+
+def pin_pad(out, **params):
+    return layout.build_gds("case_pin_pad", out, source=CASES,
+                            params={name: f"{value:.3f}" for name, value in params.items()})
+
+
+@pytest.mark.parametrize("params", [
+    {"pad_width": 0.29, "pad_height": 0.21},
+    {"pad_width": 0.21, "pad_height": 0.29},
+    {"gap": 0.18},
+    {"pad_width": 1.395, "pad_height": 1.40},
+])
+def test_pin_pad_at_limit(out, params):
+    assert pin_pad(out, **params).is_file()
+
+
+@pytest.mark.parametrize("params, message", [
+    ({"pad_width": 0.29, "pad_height": 0.205}, LANDING),
+    ({"pad_width": 0.205, "pad_height": 0.29}, LANDING),
+    ({"gap": 0.175}, "pin A has no landing pad 0.18 um clear of other Metal1"),
+    ({"pad_width": 1.40, "pad_height": 1.40}, "pin A has Metal1 1.40 um wide in both directions"),
+    ({"tail": 0.005}, "pin A has Metal1 outside its pin shapes"),
+    ({"overlap": 0.005}, "pin A has overlapping pin shapes"),
+])
+def test_pin_pad_past_limit(out, params, message):
+    gds = stale(out, "case_pin_pad")
+    with pytest.raises(LayoutError, match=message):
+        pin_pad(out, **params)
+    assert not gds.exists()
+
+
+def test_pin_shape_without_label(out):
+    gds = stale(out, "case_pin_pad")
+    with pytest.raises(LayoutError) as caught:
+        pin_pad(out, stray_label=0.3)
+    assert "pin shape (400,1000;900,1500) has no label" in str(caught.value)
+    assert "label A at 100,1250 is on no pin shape" in str(caught.value)
+    assert not gds.exists()
+
+
+def test_pin_of_several_boxes_in_lef(out, tmp_path):
+    gds = pin_pad(out)
+    lef = layout.build_lef("case_pin_pad", gds, tmp_path / "case_pin_pad.lef",
+                           CASES / "case_pin_pad" / "case_pin_pad.cdl").read_text()
+    pin = re.search(r"PIN A\n(.*?)END A\n", lef, re.S).group(1)
+    assert sorted(re.findall(r"RECT ([\d. ]+) ;", pin)) == [
+        "0.400 0.600 0.560 1.000", "0.400 1.000 0.900 1.500"]
+    obstructions = lef.partition("OBS")[2]
+    assert "Metal1" not in obstructions

@@ -18,33 +18,27 @@ Whittle::Cells.define("wt_selbuf_4", inv_wn: 740, inv_wp: 1120) do |layout, cell
 
   fingers  = 4
   width    = 4800
-  edge     = 150          # Activ, GatPoly and Metal1 clear of the cell side
+  edge     = 150          # Activ and GatPoly clear of the cell side
+  pin_edge = 160          # A pad clear of the cell side
   poly_gap = 180          # Gat.b
   m1_gap   = 180          # M1.b
 
-  # Keep the second inverter 20 nm right of the shared column. It opens the
-  # S_N contact to S slab gap from 0.21 to the 0.22 um of rule M1.e, wide
-  # Metal1 on a long parallel run, which the kit's deck does not flag.
+  # The second inverter shares the first one's last source column
   x_first  = 200
-  x_second = x_first + fingers * Whittle::Devices::PITCH + 20
+  x_second = x_first + fingers * Whittle::Devices::PITCH
 
   yn0      = 480
   yn1      = yn0 + wn
   yp1      = 3300
   yp0      = yp1 - wp
 
-  # Each diffusion column is split, sources contacted on the rail side and
-  # drains on the gap side, so that every output net fits under one
-  # rectangular pin. The split needs a contact row of each kind.
-  row_pitch   = w::CONT + w::CONT_SPACE
-  least_width = 2 * (w::CONT_IN_ACT + w::CONT + w::M1_END) + m1_gap
-  span        = ->(rows) { 2 * w::CONT_IN_ACT + rows * w::CONT + (rows - 1) * w::CONT_SPACE }
-  split       = lambda do |height|
-    rows  = 2 + (height - least_width) / row_pitch
-    drain = [rows / 2, 1].max
-    [rows - drain, drain]
-  end
+  # Gate bands and output bars run mid-way between the actives. A bar is
+  # at most 640 nm tall, so that S_N's stays under the 1.4 um of Metal1
+  # that takes two Via1 cuts.
+  y_band   = w.snap((yn1 + yp0) / 2)
+  bar_half = 320
 
+  least_width = 2 * w::CONT_IN_ACT + w::CONT
   wn_limit    = 1440 - yn0   # NWell and pSD.j
   wp_limit    = yp1 - 2060   # NWell enclosure of the PMOS active
 
@@ -64,32 +58,34 @@ Whittle::Cells.define("wt_selbuf_4", inv_wn: 740, inv_wp: 1120) do |layout, cell
   Whittle::Devices.place(layout, cell, "pmos", x_first,  yp0, wp, fingers)
   Whittle::Devices.place(layout, cell, "pmos", x_second, yp0, wp, fingers)
 
-  shared  = (first[:columns].last + second[:columns].first) / 2
-  sources = first[:columns].values_at(0, 2) + [shared] + second[:columns].values_at(2, 4)
+  sources = first[:columns].values_at(0, 2, 4) + second[:columns].values_at(2, 4)
   s_n     = first[:columns].values_at(1, 3)
   s       = second[:columns].values_at(1, 3)
 
   # -------------------------------------------------------------------------
-  # Diffusion contacts and supply straps
+  # Diffusion contacts and straps
   # -------------------------------------------------------------------------
 
-  source_n, drain_n = split.call(wn)
-  source_p, drain_p = split.call(wp)
-
-  sources.each do |x|
-    vss = w.diffusion_column(layout, cell, x, yn0, yn0 + span.call(source_n))
+  straps = sources.map do |x|
+    vss = w.diffusion_column(layout, cell, x, yn0, yn1)
     w.metal1(layout, cell, x - contact, 0, x + contact, vss.bottom)
 
-    vdd = w.diffusion_column(layout, cell, x, yp1 - span.call(source_p), yp1)
+    vdd = w.diffusion_column(layout, cell, x, yp0, yp1)
     w.metal1(layout, cell, x - contact, vdd.top, x + contact, Whittle::Row::HEIGHT)
+    [vss, vdd]
   end
 
-  drains = (s_n + s).map do |x|
-    [w.diffusion_column(layout, cell, x, yn1 - span.call(drain_n), yn1),
-     w.diffusion_column(layout, cell, x, yp0, yp0 + span.call(drain_p))]
+  # each drain strap runs from its NMOS contacts across the gap to its
+  # PMOS contacts
+  drains = (s_n + s).to_h do |x|
+    low  = w.diffusion_column(layout, cell, x, yn0, yn1)
+    high = w.diffusion_column(layout, cell, x, yp0, yp1)
+    [x, w.metal1(layout, cell, x - contact, low.bottom, x + contact, high.top)]
   end
-  y_low  = drains.map { |n, _| n.bottom }.min
-  y_high = drains.map { |_, p| p.top }.max
+
+  # output bars join each inverter's drain straps between the source straps
+  bar_bottom = [straps.first[0].top + m1_gap, y_band - bar_half].max
+  bar_top    = [straps.first[1].bottom - m1_gap, y_band + bar_half].min
 
   # -------------------------------------------------------------------------
   # Gates
@@ -99,9 +95,9 @@ Whittle::Cells.define("wt_selbuf_4", inv_wn: 740, inv_wp: 1120) do |layout, cell
     w.poly(layout, cell, g - half, yn1, g + half, yp0)
   end
 
-  # one poly band across each inverter's gates, mid-way between the actives
-  y_band   = w.snap((yn1 + yp0) / 2)
-  x_a      = edge + pad
+  # One poly band across each inverter's gates. A takes its contact at the
+  # first source column, S_N right of the first inverter's last gate.
+  x_a      = sources.first
   a_end    = first[:gates].last + half
   sn_start = a_end + poly_gap
   x_sn     = sn_start + pad
@@ -112,11 +108,14 @@ Whittle::Cells.define("wt_selbuf_4", inv_wn: 740, inv_wp: 1120) do |layout, cell
   w.poly_contact(layout, cell, x_sn, y_band)
 
   # -------------------------------------------------------------------------
-  # Pins
+  # Pads and pins
   # -------------------------------------------------------------------------
 
-  # Each pin box is drawn in Metal1 and covers all of its net's Metal1
-  w.pin(layout, cell, "A",   x_a - contact,       y_low, x_a + contact,    y_high)
-  w.pin(layout, cell, "S_N", s_n.first - contact, y_low, x_sn + contact,   y_high)
-  w.pin(layout, cell, "S",   s.first - contact,   y_low, s.last + contact, y_high)
+  a_pad  = w.metal1(layout, cell, pin_edge, bar_bottom, drains[s_n.first].left - m1_gap, bar_top)
+  sn_bar = w.metal1(layout, cell, drains[s_n.first].left, bar_bottom, x_sn + contact, bar_top)
+  s_bar  = w.metal1(layout, cell, drains[s.first].left, bar_bottom, drains[s.last].right, bar_top)
+
+  Whittle::Pins.draw(layout, cell, "A", a_pad)
+  Whittle::Pins.draw(layout, cell, "S_N", sn_bar, *drains.values_at(*s_n))
+  Whittle::Pins.draw(layout, cell, "S", s_bar, *drains.values_at(*s))
 end

@@ -24,6 +24,7 @@ Whittle::Cells.define("wt_tgmux2_1", tg_wn: 740, tg_wp: 1120) do |layout, cell, 
   gate_rn  = 1725         # S on NMOS
   gate_rp  = 2120         # S_N on PMOS, over its own contact
   x_a1     = 2460         # A1 contact column
+  x_s      = 1450         # S contact on the S bar, right of Y
 
   yn0      = 480
   yn1      = yn0 + wn
@@ -34,6 +35,11 @@ Whittle::Cells.define("wt_tgmux2_1", tg_wn: 740, tg_wp: 1120) do |layout, cell, 
   y_sn     = yn1 + 220    # S_N contacts
   y_s_bar  = y_sn + 330   # S from the left PMOS gate to the right NMOS gate
   y_s      = y_s_bar + 150
+
+  # Pads, 500 nm square, each 180 nm (M1.b) from its neighbours
+  pad        = 500
+  m1_gap     = 180
+  half_strap = 80
 
   if yn1 > 1440 || y_s + 150 + 70 > yp0
     raise "wt_tgmux2_1: tg_wn #{wn} and tg_wp #{wp} nm need folded TG devices, which this generator does not draw"
@@ -66,25 +72,51 @@ Whittle::Cells.define("wt_tgmux2_1", tg_wn: 740, tg_wp: 1120) do |layout, cell, 
   w.poly(layout, cell, gate_rp - half, y_sn, gate_rp + half, yp0)
   s_n_pin = w.metal1(layout, cell, x_link - 80, y_sn - 130, gate_rp + 80, y_sn + 130)
 
-  # S joins the left PMOS gate to the right NMOS gate in poly
+  # S joins the left PMOS gate to the right NMOS gate in poly, and takes
+  # its contact on the bar right of Y, clear of the channel between the A0
+  # and Y straps
   w.poly(layout, cell, gate_l - half, y_s_bar, gate_rn + half, y_s_bar + 130)
   w.poly(layout, cell, gate_l - half, y_s_bar, gate_l + half, yp0)
   w.poly(layout, cell, gate_rn - half, yn1, gate_rn + half, y_s_bar + 130)
-  w.poly_contact(layout, cell, gate_l, y_s)
-  s_pin = w.metal1(layout, cell, gate_l - 80, y_s - 290, gate_l + 80, y_s + 290)
+  w.poly_contact(layout, cell, x_s, y_s)
 
   # -------------------------------------------------------------------------
   # Data and output straps
   # -------------------------------------------------------------------------
 
-  straps = { "A0" => x_a0, "Y" => x_y, "A1" => x_a1 }.map do |name, x|
-    [name, w.metal1(layout, cell, x - 80, yn0 + 20, x + 80, yp1 - 20)]
+  a0, y, a1 = [x_a0, x_y, x_a1].map do |x|
+    w.metal1(layout, cell, x - half_strap, yn0 + 20, x + half_strap, yp1 - 20)
   end
+
+  # -------------------------------------------------------------------------
+  # Pads
+  # -------------------------------------------------------------------------
+
+  s_left   = y.right + m1_gap
+  s_bottom = s_n_pin.top + m1_gap
+  s_pad    = w.metal1(layout, cell, s_left, s_bottom, s_left + pad, s_bottom + pad)
+
+  # A0 in the channel, Y over the right PMOS, A1 over the right NMOS. Y and
+  # A1 give way to the rails at the widest and narrowest devices, and the
+  # pin check stops the build if either is then too short for a via.
+  channel = (yn1 + yp0) / 2
+  a0_pad  = w.metal1(layout, cell, y.left - m1_gap - pad, channel - pad / 2, y.left - m1_gap, channel + pad / 2)
+
+  y_bottom = s_pad.top + m1_gap
+  y_top    = [y_bottom + pad, Whittle::Row::VDD_RAIL[0] - m1_gap].min
+  y_pad    = w.metal1(layout, cell, y.left, y_bottom, y.left + pad, y_top)
+
+  a1_top    = s_n_pin.bottom - m1_gap
+  a1_bottom = [a1_top - pad, Whittle::Row::VSS_RAIL[1] + m1_gap].max
+  a1_pad    = w.metal1(layout, cell, a1.right - pad, a1_bottom, a1.right, a1_top)
 
   # -------------------------------------------------------------------------
   # Pins
   # -------------------------------------------------------------------------
 
-  pins = straps + [["S", s_pin], ["S_N", s_n_pin]]
-  pins.each { |name, b| w.pin(layout, cell, name, b.left, b.bottom, b.right, b.top) }
+  Whittle::Pins.draw(layout, cell, "A0", a0_pad, a0)
+  Whittle::Pins.draw(layout, cell, "Y", y_pad, y)
+  Whittle::Pins.draw(layout, cell, "A1", a1_pad, a1)
+  Whittle::Pins.draw(layout, cell, "S", s_pad)
+  Whittle::Pins.draw(layout, cell, "S_N", s_n_pin)
 end

@@ -8,8 +8,8 @@ The first release holds the cells below. The four central cells come first, and 
 
 | cell | function | select pins | output | status |
 |---|---|---|---|---|
-| wt_tgmux2_1 | Y = S ? A1 : A0, bare TG pair | S, S_N | pass | drawn, signed off for layout |
-| wt_selbuf_4 | S_N = !A from the first inverter, S = A from the second | | driven | drawn, signed off for layout |
+| wt_tgmux2_1 | Y = S ? A1 : A0, bare TG pair | S, S_N | pass | drawn, signed off for layout, pin access tested |
+| wt_selbuf_4 | S_N = !A from the first inverter, S = A from the second | | driven | drawn, signed off for layout, pin access tested |
 | wt_tmux2i_1 | Y = !(S ? A1 : A0), two tri-state inverters | S, S_N | driven | not drawn |
 | wt_tgseg8i_1 | 8:1 segment, two TG levels closed by a tri-state level | S0..S2 and _N | driven | not drawn |
 | wt_tgmux2i_1, wt_tmux2i_2, wt_tmux2i_4, wt_tgseg4i_1, wt_tinv_1 | see the architecture | | | not drawn |
@@ -58,6 +58,7 @@ The tools below must be on the machine. They are not installed by the project, e
 | ihp-sg13g2 under PDK_ROOT (default /opt/pdk) | PCells, models, rule decks |
 | Icarus Verilog | tests of the functional models |
 | Python 3.11 with venv and pip | the whittle package and pytest |
+| OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow) | the pin access test, on the platform ihp-sg13g2 |
 | GNU make, patch | the build and signoff's faults |
 | signoff | the project's sign-off, see section 3 |
 
@@ -69,7 +70,7 @@ signoff/whittle.limits.toml is a locked copy and is never edited here. It is ref
 
 ## 4. Layout
 
-Each cell is drawn by a KLayout Ruby source, cells/CELL/CELL.rb, which places the kit's sg13_lv_nmos and sg13_lv_pmos PCells and draws the wiring. The shared Ruby in layout/ holds the row template (row.rb), device placement (devices.rb), wiring helpers (wiring.rb), the generator registry (cell.rb) and the build entry (build.rb). The row template follows sg13g2_stdcell, so the cells abut kit cells in any order and flip.
+Each cell is drawn by a KLayout Ruby source, cells/CELL/CELL.rb, which places the kit's sg13_lv_nmos and sg13_lv_pmos PCells and draws the wiring. The shared Ruby in layout/ holds the row template (row.rb), device placement (devices.rb), wiring helpers (wiring.rb), pins and their check (pins.rb), the generator registry (cell.rb) and the build entry (build.rb). The row template follows sg13g2_stdcell, so the cells abut kit cells in any order and flip.
 
 The generators take device widths in nm with the library's values as defaults. The command below draws wt_tgmux2_1 with other TG widths into a folder of its own.
 
@@ -77,9 +78,58 @@ The generators take device widths in nm with the library's values as defaults. T
 python3 -m whittle.layout gds wt_tgmux2_1 --param tg_wn=0.74 --param tg_wp=1.12 --out build/study/gds
 ```
 
-The build stops with an error and leaves no GDS when PDK_ROOT or the kit is missing, when the SG13_dev PCell library is not loaded, when a PCell draws an empty cell, or when a generator is asked for a cell or a parameter it does not know. LEF abstracts are written by Magic from the GDS through layout/lef.tcl, with the pin directions taken from the schematic's `*.PININFO` line, and committed in cells/CELL/. After a layout change `make views` copies the rebuilt LEF over the committed one, and signoff's rebuilt check holds the two equal.
+The build stops with an error and leaves no GDS when PDK_ROOT or the kit is missing, when the SG13_dev PCell library is not loaded, when a PCell draws an empty cell, when a generator is asked for a cell or a parameter it does not know, or when a pin breaks a rule of section 4.1.
 
-## 5. Repository
+LEF abstracts are written by Magic from the GDS through layout/lef.tcl, with the pin directions taken from the schematic's `*.PININFO` line, and committed in cells/CELL/. Magic writes each labelled box as a PORT of its own, and lef.tcl joins the boxes of a pin into one PORT, as the kit's LEF has them. After a layout change `make views` copies the rebuilt LEF over the committed one, and signoff's rebuilt check holds the two equal.
+
+### 4.1 Pins
+
+A router reaches a Metal1 pin only through a Via1, so every signal pin is drawn by layout/pins.rb as one or more labelled Metal1 boxes, of which at least one is a pad. The layout build checks the rules below on every cell before it writes the GDS, and stops with an error naming the pin when one fails.
+
+| rule | value | source |
+|---|---|---|
+| one pin box takes a Via1 landing, either way round | 0.29 by 0.21 um | Via1 definitions of the tech LEF |
+| that box is clear of the Metal1 of every other net | 0.18 um | rule M1.b |
+| no Metal1 of the net is this wide in both directions | 1.4 um | MINIMUMCUT 2 WIDTH 1.4 on Metal1 in the tech LEF |
+| the pin boxes cover all Metal1 of their net | | |
+| the pin boxes of a pin do not overlap, and each carries one label | | |
+
+The last two rules come from Magic. It writes Metal1 outside the pin boxes as OBS, which the router treats as a blockage of another net, and it drops a label whose box overlaps a box already written for the pin. pins.rb therefore cuts each box clear of the ones drawn before it.
+
+The pins of the two cells are drawn as below, in um. Each pad is at least 0.18 um from the Metal1 of every other net, and the straps run from y 0.50 to 3.28 over both devices.
+
+| cell | pin | pad | straps |
+|---|---|---|---|
+| wt_tgmux2_1 | A0 | 0.23 to 0.73 by 1.45 to 1.95 | x 0.23 to 0.39 |
+| wt_tgmux2_1 | Y | 0.91 to 1.41 by 2.43 to 2.93 | x 0.91 to 1.07 |
+| wt_tgmux2_1 | A1 | 2.04 to 2.54 by 0.63 to 1.13 | x 2.38 to 2.54 |
+| wt_tgmux2_1 | S | 1.25 to 1.75 by 1.75 to 2.25 | |
+| wt_tgmux2_1 | S_N | 1.25 to 2.20 by 1.31 to 1.57 | |
+| wt_selbuf_4 | A | 0.16 to 0.60 by 1.38 to 2.02 | |
+| wt_selbuf_4 | S_N | 0.78 to 2.61 by 1.38 to 2.02 | x 0.78 to 0.94 and 1.80 to 1.96 |
+| wt_selbuf_4 | S | 2.82 to 4.00 by 1.38 to 2.02 | x 2.82 to 2.98 and 3.84 to 4.00 |
+
+## 5. Use in OpenROAD-flow-scripts
+
+The ihp-sg13g2 platform of OpenROAD-flow-scripts takes extra cells through the variables below. It reads Liberty only through the three corner variables and does not read ADDITIONAL_LIBS.
+
+| variable | holds |
+|---|---|
+| ADDITIONAL_LEFS | cells/CELL/CELL.lef of every cell used |
+| ADDITIONAL_GDS | build/gds/CELL.gds of every cell used |
+| ADDITIONAL_TYP_LIBS | the typical Liberty, once written |
+| ADDITIONAL_SLOW_LIBS | the slow Liberty, once written |
+| ADDITIONAL_FAST_LIBS | the fast Liberty, once written |
+
+The library has no Liberty yet (signoff/pending, whittle:liberty), so a flow can place and route the cells but not time them.
+
+### 5.1 Pin access test
+
+`make pinaccess` runs the pin access test on the committed LEF of every cell, and pytest runs it too. It reads the platform's tech LEF, the kit's cell LEF and the cell's LEF in OpenROAD, draws rows on the CoreSite and the tracks of the platform's make_tracks.tcl, and places the cell between two sg13g2_and2_1 at each of the 7 site offsets of the 3.36 um period of the 0.48 um site against the 0.42 um Metal2 tracks. It does so in every orientation that the rows and the cell's SYMMETRY allow, N and FN on R0 rows and FS and S on MX rows, which gives 28 placements for a cell with SYMMETRY X Y. sg13g2_and2_1 has signal Metal1 closer to both of its sides than any other kit cell. OpenROAD's `pin_access` then runs with the platform's routing layers, Metal2 to Metal5.
+
+`pin_access` names every pin without an access point and stops. The test records those pins, takes them off their nets and runs it again, so it names every failing pin in one OpenROAD run per cell, with at most one `pin_access` run more than the placed signal pins. A pin without a preferred access point after the last run fails as well. A failure names the cell, pin, site offset, orientation and row. A missing tool, LEF or platform file, a LEF that does not read, and an OpenROAD run that ends without its result all fail the test.
+
+## 6. Repository
 
 The folders are laid out as below.
 
@@ -87,18 +137,18 @@ The folders are laid out as below.
 |---|---|
 | cells/CELL/ | CELL.cdl, CELL.rb, CELL.lef, CELL.v |
 | layout/ | Ruby row template and helpers, Magic Tcl for LEF |
-| whittle/ | Python package, now the layout and LEF build |
+| whittle/ | Python package, now the layout and LEF build and the pin access test |
 | signoff/ | whittle.toml, whittle.limits.toml (locked), pending |
 | tests/ | pytest, tests/cases/ for own inputs, tests/faults/ for planted bugs |
 | doc/ | design_review.rst |
 
-## 6. Tests and faults
+## 7. Tests and faults
 
-`make check` runs pytest on tests/ and then `signoff run signoff/whittle.toml`. pytest covers the layout build on good and bad input, the pin directions read from the schematics, the views of each cell and the select-pair behaviour of the functional models. signoff plants tests/faults/tg_drop_pmos.patch, which removes one PMOS of a TG from wt_tgmux2_1's layout source, in a copy of the project and requires its LVS to fail.
+`make check` runs pytest on tests/ and then `signoff run signoff/whittle.toml`. pytest covers the layout build on good and bad input with the pin rules of section 4.1, the pin directions read from the schematics, the views of each cell, the select-pair behaviour of the functional models, and the pin access test of section 5.1 on every library cell and on the cases in tests/cases/pinaccess/. There, case_strap has a pin hemmed in by two straps at minimum spacing and must fail in all 28 placements, and case_pad, the same cell with that pin widened to a pad, must pass. signoff plants tests/faults/tg_drop_pmos.patch, which removes one PMOS of a TG from wt_tgmux2_1's layout source, in a copy of the project and requires its LVS to fail.
 
-## 7. Measured figures
+## 8. Measured figures
 
-### 7.1 CI stage times
+### 8.1 CI stage times
 
 The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 5f3fd68 on 2026-12-19, on an eight-core machine. The check stage holds pytest and signoff.
 
@@ -110,7 +160,7 @@ The time of each CI stage is printed in the CI log as `stage NAME: N s`. The fig
 | signoff run | 28 s |
 | check (pytest and signoff run) | 62 s |
 
-### 7.2 Cell areas
+### 8.2 Cell areas
 
 The areas below are signoff's boundary areas from the same run, beside the kit cells that each one replaces.
 
@@ -119,6 +169,6 @@ The areas below are signoff's boundary areas from the same run, beside the kit c
 | wt_tgmux2_1 | 10.886 | sg13g2_mux2_1 | 18.144 |
 | wt_selbuf_4 | 18.144 | two sg13g2_inv_4 | 21.773 |
 
-### 7.3 Review cases
+### 8.3 Review cases
 
 The decks in tests/cases/review/ simulate two cases of the second plan review on the extracted wt_tgmux2_1 and sg13g2_inv_1 at tt. `bash tests/cases/review/run.sh` runs them after `signoff extract signoff/whittle.toml wt_tgmux2_1 sg13g2_inv_1`, and doc/design_review.rst gives their figures and the rules they set for the characteriser.
