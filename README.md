@@ -150,15 +150,15 @@ The folders are laid out as below.
 
 ### 8.1 CI stage times
 
-The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 5f3fd68 on 2026-12-19, on an eight-core machine. The check stage holds pytest and signoff.
+The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 2a58fc2 on 2026-12-19, on an eight-core machine. The check stage holds pytest and signoff, and pytest runs the pin access test on both cells and its cases.
 
 | stage | time |
 |---|---|
 | install (apt, venv, pip) | 18 s |
-| library (GDS and LEF of two cells) | 13 s |
-| pytest | 34 s |
-| signoff run | 28 s |
-| check (pytest and signoff run) | 62 s |
+| library (GDS and LEF of two cells) | 12 s |
+| pytest | 167 s |
+| signoff run | 19 s |
+| check (pytest and signoff run) | 186 s |
 
 ### 8.2 Cell areas
 
@@ -169,6 +169,17 @@ The areas below are signoff's boundary areas from the same run, beside the kit c
 | wt_tgmux2_1 | 10.886 | sg13g2_mux2_1 | 18.144 |
 | wt_selbuf_4 | 18.144 | two sg13g2_inv_4 | 21.773 |
 
-### 8.3 Review cases
+signoff judges the area rows of the specification on the cell's bounding box. That box takes in the NWell 0.24 um past each side and 0.39 um above the row, and the VSS rail 0.22 um below it, so it is 4.39 um tall and 0.48 um wider than the cell. It gives 14.750 um2 for wt_tgmux2_1 against the limit of 18.144 um2. A cell held to that limit can therefore be at most 3.36 um wide, not 4.80 um.
+
+### 8.3 Pin access run times
+
+The times below are those of `python3 -m whittle.pinaccess CELL` for each cell, one OpenROAD run on one thread over 28 placements, in the same clone on the same day. wt_selbuf_4's output bars are the largest pins of the library, and OpenROAD spends most of its time on their access points.
+
+| cell | time (s) |
+|---|---|
+| wt_tgmux2_1 | 18 |
+| wt_selbuf_4 | 57 |
+
+### 8.4 Review cases
 
 The decks in tests/cases/review/ simulate two cases of the second plan review on the extracted wt_tgmux2_1 and sg13g2_inv_1 at tt. `bash tests/cases/review/run.sh` runs them after `signoff extract signoff/whittle.toml wt_tgmux2_1 sg13g2_inv_1`, and doc/design_review.rst gives their figures and the rules they set for the characteriser.
