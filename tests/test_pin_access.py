@@ -54,24 +54,15 @@ def test_strap_widened_to_pad_passes(tmp_path):
 # Inputs that must fail
 # ---------------------------------------------------------------------------
 
-def test_missing_lef(tmp_path):
-    with pytest.raises(PinAccessError, match="no LEF"):
-        run("case_pad", CASES / "case_nosuch.lef", tmp_path)
-
-
-def test_lef_cut_off_inside_a_pin(tmp_path):
-    with pytest.raises(PinAccessError, match="1 MACRO statements but 0 complete macros"):
-        run("case_truncated", CASES / "case_truncated.lef", tmp_path)
-
-
-def test_lef_with_a_bad_rectangle(tmp_path):
-    with pytest.raises(PinAccessError, match="read_lef .*case_badrect.lef"):
-        run("case_badrect", CASES / "case_badrect.lef", tmp_path)
-
-
-def test_cell_absent_from_lef(tmp_path):
-    with pytest.raises(PinAccessError, match="no LEF given defines MACRO case_strap"):
-        run("case_strap", CASES / "case_pad.lef", tmp_path)
+@pytest.mark.parametrize("cell, lef, message", [
+    ("case_pad",       "case_nosuch.lef",    "no LEF"),
+    ("case_truncated", "case_truncated.lef", "1 MACRO statements but 0 complete macros"),
+    ("case_badrect",   "case_badrect.lef",   "read_lef .*case_badrect.lef"),
+    ("case_strap",     "case_pad.lef",       "no LEF given defines MACRO case_strap"),
+])
+def test_bad_lef(cell, lef, message, tmp_path):
+    with pytest.raises(PinAccessError, match=message):
+        run(cell, CASES / lef, tmp_path)
 
 
 def test_openroad_missing(tmp_path, monkeypatch):
