@@ -14,7 +14,7 @@ LAYOUT    := $(wildcard layout/*.rb)
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all cells lef views pinaccess lib verilog block study doc tree64-full check test signoff clean
+.PHONY: all cells lef views pinaccess drive lib verilog block study doc tree64-full check test signoff clean
 .SECONDEXPANSION:
 
 all: cells lef
@@ -40,6 +40,17 @@ views: lef
 # OpenROAD pin access of the committed LEF of every cell
 pinaccess:
 	$(PYTHON) -m whittle.pinaccess
+
+# ---------------------------------------------------------------------------
+# Drive
+# ---------------------------------------------------------------------------
+
+DRIVEN := wt_tmux2i_1
+
+# Pull-up and pull-down resistance at tt against sg13g2_inv_1
+drive: $(DRIVEN:%=build/gds/%.gds)
+	signoff extract signoff/whittle.toml sg13g2_inv_1 $(DRIVEN)
+	$(PYTHON) -m whittle.drive $(DRIVEN)
 
 # ---------------------------------------------------------------------------
 # Parts of the first release not built yet

@@ -129,7 +129,8 @@ the cases, and section 2.2 the runs.
      - Every functional model drives its output to X while a select or enable
        pair is not complementary, and the routed block's netlist is simulated
        with these models.
-     - wt_tgmux2_1.v drives X for S = S_N, tested in
+     - The models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1 drive X
+       while any pair is not complementary, tested in
        ``tests/test_views.py``. The block simulation is not built yet,
        ``whittle-tree:case:block-select-pairs``.
 

@@ -7,7 +7,7 @@
 require "fileutils"
 
 here = File.dirname(File.expand_path(__FILE__))
-%w[row devices wiring pins cell].each { |part| require File.join(here, part) }
+%w[row devices wiring pins stages cell].each { |part| require File.join(here, part) }
 
 def fail_build(message)
   $stderr.puts "layout: error: #{message}"

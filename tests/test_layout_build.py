@@ -105,15 +105,21 @@ def test_source_defines_other_cell(out):
     assert not (out / "case_misnamed.gds").exists()
 
 
-@pytest.mark.parametrize("params, message", [
-    ({"tg_wn": "wide"}, "is not NAME=WIDTH_UM"),
-    ({"tg_wl": "0.74"}, "unknown parameters tg_wl"),
-    ({"tg_wn": "1.48"}, "need folded TG devices"),
+@pytest.mark.parametrize("cell, params, message", [
+    ("wt_tgmux2_1", {"tg_wn": "wide"}, "is not NAME=WIDTH_UM"),
+    ("wt_tgmux2_1", {"tg_wl": "0.74"}, "unknown parameters tg_wl"),
+    ("wt_tgmux2_1", {"tg_wn": "1.485"}, "needs 3 fingers of at most 740 nm"),
+    ("wt_tgmux2_1", {"tg_wp": "2.245"}, "needs 3 fingers of at most 1120 nm"),
+    ("wt_tgmux2_1", {"tg_wn": "0.745"}, "does not split into 2 fingers on the 5 nm grid"),
+    ("wt_tgmux2_1", {"tg_wn": "0"}, "tg_wn 0 nm is no device width"),
+    ("wt_tmux2i_1", {"tri_wn": "2.96"}, "need 4 fingers a device; the pair is drawn with 2"),
+    ("wt_tmux2i_1", {"tri_wn": "1.475"}, "do not split into 2 fingers on the 10 nm grid"),
+    ("wt_tmux2i_1", {"tri_wp": "1.6"}, "fingers under the 700 and 900 nm"),
 ])
-def test_bad_parameters(out, params, message):
+def test_bad_parameters(out, cell, params, message):
     with pytest.raises(LayoutError, match=message):
-        layout.build_gds("wt_tgmux2_1", out, params=params)
-    assert not (out / "wt_tgmux2_1.gds").exists()
+        layout.build_gds(cell, out, params=params)
+    assert not (out / f"{cell}.gds").exists()
 
 
 # ---------------------------------------------------------------------------

@@ -42,44 +42,68 @@ def test_views_present_and_pins_agree(cell):
 # Select pairs in the functional models
 # ---------------------------------------------------------------------------
 
-BENCH = """
-`timescale 1ns/10ps
-module bench;
-  reg a0, a1, s, s_n;
-  wire y;
-  wt_tgmux2_1 dut (.Y(y), .A0(a0), .A1(a1), .S(s), .S_N(s_n));
-  integer v;
-  initial begin
-    for (v = 0; v < 16; v = v + 1) begin
-      {a0, a1, s, s_n} = v[3:0];
-      #1 $display("%b%b%b%b %b", a0, a1, s, s_n, y);
-    end
-    $finish;
-  end
-endmodule
-"""
+# One-hot words and two checkerboards catch a wrong or inverted index
+WORDS = [0x00, 0xff, 0xa5, 0x5a, *(1 << bit for bit in range(8))]
+
+SELECTING = [
+    # cell           inverts  data words
+    ("wt_tgmux2_1",  False,   range(4)),
+    ("wt_tmux2i_1",  True,    range(4)),
+    ("wt_tgseg8i_1", True,    WORDS),
+]
 
 
-def test_tgmux2_model_flags_illegal_select_pairs(tmp_path):
-    if shutil.which("iverilog") is None:
-        pytest.fail("iverilog is not on PATH")
-    bench = tmp_path / "bench.v"
-    bench.write_text(BENCH)
+def bench(cell, inputs, vectors):
+    """Testbench that applies each vector and prints it with Y."""
+    width = len(inputs)
+    ports = ", ".join(f".{name}(drive[{width - 1 - bit}])" for bit, name in enumerate(inputs))
+    steps = "\n".join(f"    drive = {width}'b{vector}; #1 $display(\"%b %b\", drive, y);"
+                      for vector in vectors)
+    return (f"`timescale 1ns/10ps\nmodule bench;\n  reg [{width - 1}:0] drive;\n  wire y;\n"
+            f"  {cell} dut (.Y(y), {ports});\n  initial begin\n{steps}\n    $finish;\n"
+            f"  end\nendmodule\n")
+
+
+@pytest.mark.parametrize("cell, inverts, words", SELECTING, ids=[row[0] for row in SELECTING])
+def test_model_flags_illegal_select_pairs(cell, inverts, words, tmp_path):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+
+    inputs = [name for name, direction in pininfo(ROOT / "cells" / cell / f"{cell}.cdl", cell)
+              if direction == "input"]
+    selects = [name for name in inputs if f"{name}_N" in inputs]
+    data = [name for name in inputs if name.startswith("A")]
+    assert len(data) == 2 ** len(selects) and len(data) + 2 * len(selects) == len(inputs)
+
+    # every state of every pair, for each data word
+    vectors = []
+    for word in words:
+        for state in range(4 ** len(selects)):
+            levels = {name: (word >> int(name[1:])) & 1 for name in data}
+            for pair, name in enumerate(selects):
+                levels[name] = (state >> 2 * pair) & 1
+                levels[f"{name}_N"] = (state >> 2 * pair + 1) & 1
+            vectors.append("".join(str(levels[name]) for name in inputs))
+
+    source = tmp_path / "bench.v"
+    source.write_text(bench(cell, inputs, vectors))
     binary = tmp_path / "bench.vvp"
-    subprocess.run(["iverilog", "-o", str(binary), str(bench),
-                    str(ROOT / "cells" / "wt_tgmux2_1" / "wt_tgmux2_1.v")], check=True)
+    subprocess.run(["iverilog", "-o", str(binary), str(source),
+                    str(ROOT / "cells" / cell / f"{cell}.v")], check=True)
     lines = subprocess.run(["vvp", "-n", str(binary)], check=True, text=True,
-                           capture_output=True).stdout.split("\n")
+                           capture_output=True).stdout.splitlines()
 
-    seen = 0
+    seen = []
     for line in lines:
-        if not re.fullmatch(r"[01]{4} [01xz]", line.strip()):
+        if not re.fullmatch(rf"[01]{{{len(inputs)}}} [01xz]", line.strip()):
             continue
-        seen += 1
-        inputs, y = line.split()
-        a0, a1, s, s_n = (int(c) for c in inputs)
-        if s != s_n:
-            assert y == str(a1 if s else a0), line
-        else:
+        vector, y = line.split()
+        seen.append(vector)
+        levels = dict(zip(inputs, (int(bit) for bit in vector)))
+        if any(levels[name] == levels[f"{name}_N"] for name in selects):
             assert y == "x", line
-    assert seen == 16
+            continue
+        index = sum(levels[name] << bit for bit, name in enumerate(selects))
+        assert y == str(levels[f"A{index}"] ^ inverts), line
+    assert seen == vectors

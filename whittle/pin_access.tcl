@@ -10,7 +10,7 @@ proc fail {message} {
 
 foreach name {WHITTLE_TECH_LEF WHITTLE_LEFS WHITTLE_MASTERS WHITTLE_VERILOG
               WHITTLE_PLACEMENTS WHITTLE_TRACKS WHITTLE_DIE WHITTLE_LAYERS
-              WHITTLE_RESULT} {
+              WHITTLE_RESULT WHITTLE_THREADS} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         fail "$name is not set"
     }
@@ -39,6 +39,9 @@ foreach master $::env(WHITTLE_MASTERS) {
 # ---------------------------------------------------------------------------
 # Rows and tracks
 # ---------------------------------------------------------------------------
+
+# Pin access runs its unique instances in parallel
+set_thread_count $::env(WHITTLE_THREADS)
 
 read_verilog $::env(WHITTLE_VERILOG)
 link_design pin_access_top

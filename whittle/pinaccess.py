@@ -339,6 +339,7 @@ def check(cells, lefs, folder, setup=None):
                    WHITTLE_TRACKS=str(setup.tracks),
                    WHITTLE_DIE=f"{width / 1000:.3f} {rows * site[1] / 1000:.3f}",
                    WHITTLE_LAYERS=f"{bottom}-{top}",
+                   WHITTLE_THREADS=str(len(os.sched_getaffinity(0))),
                    WHITTLE_RESULT=str(result.resolve()))
     log = folder / "openroad.log"
     with log.open("w") as stream:

@@ -7,8 +7,35 @@
 Whittle::Cells.define("wt_tgmux2_1", tg_wn: 740, tg_wp: 1120) do |layout, cell, size|
   w    = Whittle::Wiring
   half = Whittle::Devices::GATE_W / 2
-  wn   = size[:tg_wn]
-  wp   = size[:tg_wp]
+
+  # -------------------------------------------------------------------------
+  # Fingers
+  # -------------------------------------------------------------------------
+
+  # A device wider than the standard width is drawn as ceil(w / standard)
+  # parallel fingers of w / f each. Schematics written for the study split
+  # it the same way, so LVS compares device for device.
+  finger_count = lambda do |name, total, standard|
+    raise "wt_tgmux2_1: #{name} #{total} nm is no device width" unless total > 0
+
+    count = (total + standard - 1) / standard
+    if count > 2
+      raise "wt_tgmux2_1: #{name} #{total} nm needs #{count} fingers of at most #{standard} nm, " \
+            "and this generator folds a TG device into two at most"
+    end
+    unless total % count == 0 && (total / count) % w::GRID == 0
+      raise "wt_tgmux2_1: #{name} #{total} nm does not split into #{count} fingers on the #{w::GRID} nm grid"
+    end
+    count
+  end
+
+  fingers = {
+    "nmos" => finger_count.call("tg_wn", size[:tg_wn], 740),
+    "pmos" => finger_count.call("tg_wp", size[:tg_wp], 1120),
+  }
+  folded = fingers.values.max > 1
+  wn     = size[:tg_wn] / fingers["nmos"]
+  wp     = size[:tg_wp] / fingers["pmos"]
 
   # -------------------------------------------------------------------------
   # Floor plan, nm
@@ -16,19 +43,30 @@ Whittle::Cells.define("wt_tgmux2_1", tg_wn: 740, tg_wp: 1120) do |layout, cell, 
 
   # The right PMOS gate sits 395 nm right of the right NMOS gate, so that
   # S_N can cross S in Metal1 over the NMOS gate without a poly hook.
-  width    = 2880
-  x_a0     = 310          # A0 contact column
-  gate_l   = 650          # S_N on NMOS, S on PMOS
-  x_y      = 990          # Y contact column
-  x_link   = 1330         # S_N contact left of the S crossing
-  gate_rn  = 1725         # S on NMOS
-  gate_rp  = 2120         # S_N on PMOS, over its own contact
-  x_a1     = 2460         # A1 contact column
-  x_s      = 1450         # S contact on the S bar, right of Y
+  # Folding adds a Y column and an outer finger at each end, one device
+  # pitch wide, and the single-finger plan moves right by that pitch.
+  shift    = folded ? Whittle::Devices::PITCH : 0
+  width    = folded ? 3840 : 2880
+  x_a0     = shift + 310     # A0 contact column
+  gate_l   = shift + 650     # S_N on NMOS, S on PMOS
+  x_y      = shift + 990     # Y contact column
+  x_link   = shift + 1330    # S_N contact left of the S crossing
+  gate_rn  = shift + 1725    # S on NMOS
+  gate_rp  = shift + 2120    # S_N on PMOS, over its own contact
+  x_a1     = shift + 2460    # A1 contact column
+  x_s      = shift + 1450    # S contact on the S bar, right of Y
 
+  # Outer fingers of folded devices
+  x_y_left         = x_a0 - Whittle::Devices::PITCH
+  x_y_right        = x_a1 + Whittle::Devices::PITCH
+  gate_outer_left  = x_a0 - Whittle::Devices::PITCH / 2
+  gate_outer_right = x_a1 + Whittle::Devices::PITCH / 2
+
+  # A folded cell keeps the PMOS on the bottom edge of a standard finger,
+  # so that a narrower finger leaves room below the Y bar.
   yn0      = 480
   yn1      = yn0 + wn
-  yp1      = 3300
+  yp1      = folded ? 2180 + wp : 3300
   yp0      = yp1 - wp
 
   y_sn_bar = yn1 + 70     # S_N from the left NMOS gate, clear of active
@@ -41,9 +79,12 @@ Whittle::Cells.define("wt_tgmux2_1", tg_wn: 740, tg_wp: 1120) do |layout, cell, 
   m1_gap     = 180
   half_strap = 80
 
-  if yn1 > 1440 || y_s + 150 + 70 > yp0
-    raise "wt_tgmux2_1: tg_wn #{wn} and tg_wp #{wp} nm need folded TG devices, which this generator does not draw"
-  end
+  # The Y columns of a folded cell meet on a Metal1 bar over the top of the
+  # PMOS, so the A0 and A1 straps stop one space below it. The bar runs
+  # beside the VDD rail for more than 1 um, which M1.e spaces 220 nm apart.
+  y_bar      = Whittle::Row::VDD_RAIL[0] - 220 - 2 * half_strap
+  data_top   = folded ? y_bar - m1_gap : yp1 - 20
+  output_top = folded ? y_bar + 2 * half_strap : yp1 - 20
 
   Whittle::Row.draw(layout, cell, width)
 
@@ -58,7 +99,26 @@ Whittle::Cells.define("wt_tgmux2_1", tg_wn: 740, tg_wp: 1120) do |layout, cell, 
 
     # one diffusion from A0 to A1, widened where the select wiring needs room
     w.box(layout, cell, Whittle::Layers::ACTIV, x_a0 - 150, y0, x_a1 + 150, y1)
-    [x_a0, x_y, x_a1].each { |x| w.diffusion_column(layout, cell, x, y0, y1) }
+    w.diffusion_column(layout, cell, x_y, y0, y1)
+    [x_a0, x_a1].each { |x| w.diffusion_column(layout, cell, x, y0, [y1, data_top + 20].min) }
+
+    next if fingers[kind] == 1
+
+    # outer fingers on the same diffusion
+    [gate_outer_left, gate_outer_right].each do |x|
+      Whittle::Devices.place(layout, cell, kind, x - offset, y0, y1 - y0)
+    end
+    w.box(layout, cell, Whittle::Layers::ACTIV, x_y_left - 150, y0, x_y_right + 150, y1)
+    [x_y_left, x_y_right].each { |x| w.diffusion_column(layout, cell, x, y0, y1) }
+
+    # Each pair of fingers is joined in poly between the row and its tap
+    # strip, because the channel between the rows holds the select crossing.
+    edge, tap = kind == "nmos" ? [y0, Whittle::Row::SUB_TAP[1]] : [y1, Whittle::Row::WELL_TAP[0]]
+    link      = (edge + tap) / 2
+    [[gate_outer_left, gate_l], [gate_r, gate_outer_right]].each do |left, right|
+      w.poly(layout, cell, left - half, link - half, right + half, link + half)
+      [left, right].each { |x| w.poly(layout, cell, x - half, edge, x + half, link) }
+    end
   end
 
   # -------------------------------------------------------------------------
@@ -84,8 +144,18 @@ Whittle::Cells.define("wt_tgmux2_1", tg_wn: 740, tg_wp: 1120) do |layout, cell, 
   # Data and output straps
   # -------------------------------------------------------------------------
 
-  a0, y, a1 = [x_a0, x_y, x_a1].map do |x|
-    w.metal1(layout, cell, x - half_strap, yn0 + 20, x + half_strap, yp1 - 20)
+  a0, a1 = [x_a0, x_a1].map do |x|
+    w.metal1(layout, cell, x - half_strap, yn0 + 20, x + half_strap, data_top)
+  end
+  y = w.metal1(layout, cell, x_y - half_strap, yn0 + 20, x_y + half_strap, output_top)
+
+  y_outer = []
+  if folded
+    bottom  = (fingers["nmos"] > 1 ? yn0 : yp0) + 20
+    y_outer = [x_y_left, x_y_right].map do |x|
+      w.metal1(layout, cell, x - half_strap, bottom, x + half_strap, output_top)
+    end
+    y_outer << w.metal1(layout, cell, x_y_left - half_strap, y_bar, x_y_right + half_strap, y_bar + 2 * half_strap)
   end
 
   # -------------------------------------------------------------------------
@@ -115,7 +185,7 @@ Whittle::Cells.define("wt_tgmux2_1", tg_wn: 740, tg_wp: 1120) do |layout, cell, 
   # -------------------------------------------------------------------------
 
   Whittle::Pins.draw(layout, cell, "A0", a0_pad, a0)
-  Whittle::Pins.draw(layout, cell, "Y", y_pad, y)
+  Whittle::Pins.draw(layout, cell, "Y", y_pad, y, *y_outer)
   Whittle::Pins.draw(layout, cell, "A1", a1_pad, a1)
   Whittle::Pins.draw(layout, cell, "S", s_pad)
   Whittle::Pins.draw(layout, cell, "S_N", s_n_pin)
