@@ -156,6 +156,7 @@ The pads of the cells are drawn as below, in um. Each pad is at least 0.18 um fr
 | wt_tgseg8i_1 | S1_N | 12.68 to 13.28 by 0.83 to 1.05 | |
 | wt_tgseg8i_1 | S2_N | 17.10 to 17.53 by 1.36 to 1.57 | |
 | wt_tgseg8i_1 | S2 | 19.19 to 19.62 by 1.83 to 2.04 | |
+| wt_tgseg8i_1 | Y | 16.19 to 20.52 by 2.61 to 2.82 | band over the NMOS from x 18.28, links at x 16.19 and 20.36 |
 | wt_selbuf_4 | A | 0.16 to 0.60 by 1.38 to 2.02 | |
 | wt_selbuf_4 | S_N | 0.78 to 2.61 by 1.38 to 2.02 | x 0.78 to 0.94 and 1.80 to 1.96 |
 | wt_selbuf_4 | S | 2.82 to 4.00 by 1.38 to 2.02 | x 2.82 to 2.98 and 3.84 to 4.00 |
@@ -217,36 +218,49 @@ The folders are laid out as below.
 
 ### 9.1 CI stage times
 
-The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 2a58fc2 on 2026-12-19, on an eight-core machine. The check stage holds pytest and signoff, and pytest runs the pin access test on both cells and its cases.
+The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 4d5dc0d on 2026-12-19, on an eight-core machine. The check stage holds pytest and signoff, and pytest runs the pin access test on the four cells and its cases.
 
 | stage | time |
 |---|---|
-| install (apt, venv, pip) | 18 s |
-| library (GDS and LEF of two cells) | 12 s |
-| pytest | 167 s |
-| signoff run | 19 s |
-| check (pytest and signoff run) | 186 s |
+| install (apt, venv, pip) | 16 s |
+| library (GDS and LEF of four cells) | 22 s |
+| pytest | 251 s |
+| signoff run | 41 s |
+| check (pytest and signoff run) | 292 s |
 
-### 9.2 Cell areas
+### 9.2 Cell areas and wiring
 
-The areas below are signoff's boundary areas from the same run, beside the kit cells that each one replaces.
+The table below gives signoff's boundary areas and wiring capacitance from the same run, beside the kit cells that each cell replaces. The bounding box is the figure on which signoff judges the area rows (section 5.2).
 
-| cell | area (um2) | kit cell replaced | kit area (um2) |
-|---|---|---|---|
-| wt_tgmux2_1 | 10.886 | sg13g2_mux2_1 | 18.144 |
-| wt_selbuf_4 | 18.144 | two sg13g2_inv_4 | 21.773 |
+| cell | area (um2) | bounding box (um2) | wiring (fF) | kit cells replaced | kit area (um2) |
+|---|---|---|---|---|---|
+| wt_tgmux2_1 | 10.886 | 14.750 | 2.23 | sg13g2_mux2_1 | 18.144 |
+| wt_tmux2i_1 | 18.144 | 23.179 | 4.86 | sg13g2_mux2_1 | 18.144 |
+| wt_tgseg8i_1 | 78.019 | 92.717 | 26.90 | two sg13g2_mux4_1 and one sg13g2_mux2_1 | 94.349 |
+| wt_selbuf_4 | 18.144 | | 4.41 | two sg13g2_inv_4 | 21.773 |
 
-signoff judges the area rows of the specification on the cell's bounding box. That box takes in the NWell 0.24 um past each side and 0.39 um above the row, and the VSS rail 0.22 um below it, so it is 4.39 um tall and 0.48 um wider than the cell. It gives 14.750 um2 for wt_tgmux2_1 against the limit of 18.144 um2. A cell held to that limit can therefore be at most 3.36 um wide, not 4.80 um.
+wt_tmux2i_1 is as large as sg13g2_mux2_1. Its rows leave 0.96 um between the NMOS and the PMOS, room for two Metal1 tracks, so the select pads take one track in each half and the data nets run on bands over the rows. That plan needs 4.51 um, 0.19 um more than nine sites.
 
 ### 9.3 Pin access run times
 
-The times below are those of `python3 -m whittle.pinaccess CELL` for each cell, one OpenROAD run on one thread over 28 placements, in the same clone on the same day. wt_selbuf_4's output bars are the largest pins of the library, and OpenROAD spends most of its time on their access points.
+The times below are those of `python3 -m whittle.pinaccess CELL` for each cell over 28 placements, in the same clone on the same day, with all eight cores and with the process held to two by `taskset -c 0,1`. wt_tgseg8i_1 has the most pins, and pin access on the four cells takes about 6.5 minutes on two cores, more than the 6 minutes the architecture's budget gives the whole pytest stage there.
 
-| cell | time (s) |
-|---|---|
-| wt_tgmux2_1 | 18 |
-| wt_selbuf_4 | 57 |
+| cell | eight cores (s) | two cores (s) |
+|---|---|---|
+| wt_tgmux2_1 | 4 | 19 |
+| wt_tmux2i_1 | 28 | 97 |
+| wt_tgseg8i_1 | 59 | 237 |
+| wt_selbuf_4 | 10 | 34 |
 
-### 9.4 Review cases
+### 9.4 Drive
+
+`make drive` in the same clone gave the figures below at tt. Both lie within 20% of sg13g2_inv_1, so wt_tmux2i_1 is drive 1.
+
+| network | wt_tmux2i_1 (ohm) | sg13g2_inv_1 (ohm) | ratio |
+|---|---|---|---|
+| pull-down | 3030 | 3262 | 0.929 |
+| pull-up | 4270 | 4084 | 1.046 |
+
+### 9.5 Review cases
 
 The decks in tests/cases/review/ simulate two cases of the second plan review on the extracted wt_tgmux2_1 and sg13g2_inv_1 at tt. `bash tests/cases/review/run.sh` runs them after `signoff extract signoff/whittle.toml wt_tgmux2_1 sg13g2_inv_1`, and doc/design_review.rst gives their figures and the rules they set for the characteriser.
