@@ -13,15 +13,18 @@ import pytest
 from whittle import layout, schematic
 from whittle.layout import ROOT
 
-TWICE = {
-    "wt_tgmux2_1": {"tg_wn": "1.48", "tg_wp": "2.24"},
-    "wt_tmux2i_1": {"tri_wn": "2.96", "tri_wp": "4.48"},
-}
+# The standard width is sg13g2_inv_1's, 0.74 um NMOS and 1.12 um PMOS.
+# wt_tmux2i_1 draws its stacked devices at twice that by default, so its
+# case gives the widths explicitly, and a case at four times stands beside
+# it. The tri-state pair draws two fingers a device only.
+MISS = "listed miss whittle-tree:layout:folded-tri in signoff/pending"
 
-# The tri-state pair is drawn with two fingers a device only
-MISSES = {
-    "wt_tmux2i_1": "listed miss whittle-tree:layout:folded-tri in signoff/pending",
-}
+CASES = [
+    # cell          name      widths (um)                           miss
+    ("wt_tgmux2_1", "twice",  {"tg_wn": "1.48", "tg_wp": "2.24"},   None),
+    ("wt_tmux2i_1", "twice",  {"tri_wn": "1.48", "tri_wp": "2.24"}, None),
+    ("wt_tmux2i_1", "four",   {"tri_wn": "2.96", "tri_wp": "4.48"}, MISS),
+]
 
 
 def configuration(cell, folder):
@@ -54,18 +57,17 @@ def run(command):
 # Build and sign off
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", [
-    pytest.param(cell, marks=pytest.mark.xfail(strict=True, reason=MISSES[cell]))
-    if cell in MISSES else cell
-    for cell in TWICE
+@pytest.mark.parametrize("cell, name, widths", [
+    pytest.param(cell, name, widths, id=f"{cell}-{name}",
+                 marks=[pytest.mark.xfail(strict=True, reason=miss)] if miss else [])
+    for cell, name, widths, miss in CASES
 ])
-def test_twice_width_cell_passes_drc_lvs_and_extract(cell):
+def test_wide_cell_passes_drc_lvs_and_extract(cell, name, widths):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
-    relative = f"build/twice/{cell}"
+    relative = f"build/twice/{cell}-{name}"
     folder = ROOT / relative
     shutil.rmtree(folder, ignore_errors=True)
-    widths = TWICE[cell]
 
     # layout, schematic and LEF
     params = [word for name, um in widths.items() for word in ("--param", f"{name}={um}")]
@@ -98,13 +100,13 @@ def test_twice_width_cell_passes_drc_lvs_and_extract(cell):
     if extracted.returncode != 0 or not netlist.is_file():
         problems.append(f"signoff extract exited {extracted.returncode}: {extracted.stdout.strip()}")
     else:
-        standard = schematic.gate_widths((ROOT / "cells" / cell / f"{cell}.cdl").read_text())
+        asked = schematic.gate_widths(cdl.read_text())
         found = schematic.gate_widths(netlist.read_text())
-        if set(found) != set(standard):
-            problems.append(f"gate nets {sorted(found)}, not {sorted(standard)}")
-        problems += [f"{model} on {gate}: {found[model, gate]:.0f} nm, not {2 * width:.0f}"
-                     for (model, gate), width in standard.items()
+        if set(found) != set(asked):
+            problems.append(f"gate nets {sorted(found)}, not {sorted(asked)}")
+        problems += [f"{model} on {gate}: {found[model, gate]:.0f} nm, not {width:.0f}"
+                     for (model, gate), width in asked.items()
                      if (model, gate) in found
-                     and found[model, gate] != pytest.approx(2 * width, rel=0.01)]
+                     and found[model, gate] != pytest.approx(width, rel=0.01)]
 
     assert not problems, "\n".join(problems)

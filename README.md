@@ -115,7 +115,7 @@ The parameters and the widths each generator draws are listed below.
 | wt_tgseg8i_1 | tri_wn, tri_wp | 1.48, 2.24 | as wt_tmux2i_1 |
 | wt_selbuf_4 | inv_wn, inv_wp | 0.74, 1.12 | four fingers each |
 
-wt_tmux2i_1 at twice the standard width needs four stacks a device, which the tri-state pair does not draw yet. Its case in tests/test_twice_width.py is a listed miss (signoff/pending, whittle-tree:layout:folded-tri).
+The standard width is that of sg13g2_inv_1, 0.74 um NMOS and 1.12 um PMOS. tests/test_twice_width.py draws wt_tgmux2_1 and wt_tmux2i_1 at twice it. wt_tmux2i_1 draws its stacked devices at twice the standard width by default, so a third case draws it at four times. That case needs four stacks a device, which the tri-state pair does not draw yet, and it is a listed miss (signoff/pending, whittle-tree:layout:folded-tri).
 
 The build stops with an error and leaves no GDS when PDK_ROOT or the kit is missing, when the SG13_dev PCell library is not loaded, when a PCell draws an empty cell, when a generator is asked for a cell or a parameter it does not know, or when a pin breaks a rule of section 4.1.
 
@@ -212,7 +212,7 @@ The folders are laid out as below.
 
 ## 8. Tests and faults
 
-`make check` runs pytest on tests/ and then `signoff run signoff/whittle.toml`. pytest covers the layout build on good and bad input with the pin rules of section 4.1, the pin directions read from the schematics, the schematic writer against the committed schematics, the views of each cell, the select-pair behaviour of the functional models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1, the drive and area checks of section 5, wt_tgmux2_1 and wt_tmux2i_1 drawn at twice the standard width and passing signoff's drc and lvs and `signoff extract` from a configuration under build/twice/, and the pin access test of section 6.1 on every library cell and on the cases in tests/cases/pinaccess/. There, case_strap has a pin hemmed in by two straps at minimum spacing and must fail in all 28 placements, and case_pad, the same cell with that pin widened to a pad, must pass. signoff plants tests/faults/tg_drop_pmos.patch, which removes one PMOS of a TG from wt_tgmux2_1's layout source, in a copy of the project and requires its LVS to fail.
+`make check` runs pytest on tests/ and then `signoff run signoff/whittle.toml`. pytest covers the layout build on good and bad input with the pin rules of section 4.1, the pin directions read from the schematics, the schematic writer against the committed schematics, the views of each cell, the select-pair behaviour of the functional models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1, the drive and area checks of section 5, wt_tgmux2_1 and wt_tmux2i_1 drawn at twice the standard width and passing signoff's drc and lvs and `signoff extract` from a configuration under build/twice/, with wt_tmux2i_1 at four times as a listed miss, and the pin access test of section 6.1 on every library cell and on the cases in tests/cases/pinaccess/. There, case_strap has a pin hemmed in by two straps at minimum spacing and must fail in all 28 placements, and case_pad, the same cell with that pin widened to a pad, must pass. signoff plants tests/faults/tg_drop_pmos.patch, which removes one PMOS of a TG from wt_tgmux2_1's layout source, in a copy of the project and requires its LVS to fail.
 
 ## 9. Measured figures
 
