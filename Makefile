@@ -10,14 +10,17 @@ VENV      := build/venv
 CELLS     := $(notdir $(wildcard cells/wt_*))
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
+SPICE     := $(CELLS:%=build/extracted/%.spice) build/extracted/sg13g2_inv_1.spice
+LIBERTY   := build/lib/whittle_tt_1p20V_25C.lib build/lib/whittle_ss_1p08V_125C.lib
+VERILOG   := $(CELLS:%=build/verilog/%.v)
 LAYOUT    := $(wildcard layout/*.rb)
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all cells lef views pinaccess drive lib verilog block study doc tree64-full check test signoff clean
+.PHONY: all cells lef extract lib verilog views pinaccess drive block study doc tree64-full check test signoff clean
 .SECONDEXPANSION:
 
-all: cells lef
+all: cells lef lib verilog
 
 # ---------------------------------------------------------------------------
 # Layout and LEF
@@ -33,9 +36,35 @@ lef: $(LEF)
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl layout/lef.tcl
 	$(PYTHON) -m whittle.layout lef $*
 
-# Copy rebuilt LEF over the committed views, after a layout change
-views: lef
-	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+# ---------------------------------------------------------------------------
+# Extraction, Liberty and Verilog
+# ---------------------------------------------------------------------------
+
+extract: $(SPICE)
+
+# signoff extract writes every netlist it is given in one run, and
+# sg13g2_inv_1 drives the data pins for the select-arc margin
+$(SPICE) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+	signoff extract signoff/whittle.toml $(CELLS) sg13g2_inv_1
+
+lib: $(LIBERTY)
+
+$(LIBERTY) &: $(SPICE) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) whittle/characterise.py whittle/liberty.py whittle/spice.py
+	$(PYTHON) -m whittle.characterise --out build/lib
+
+verilog: $(VERILOG)
+
+$(VERILOG) &: $(LIBERTY) whittle/verilog.py whittle/liberty.py
+	$(PYTHON) -m whittle.verilog $(CELLS) \
+		--typical build/lib/whittle_tt_1p20V_25C.lib --out build/verilog
+
+# Copy rebuilt LEF, Liberty and Verilog over the committed views
+views: lef lib verilog
+	for cell in $(CELLS); do \
+		cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; \
+		cp build/verilog/$$cell.v cells/$$cell/$$cell.v; \
+	done
+	cp $(LIBERTY) lib/
 
 # OpenROAD pin access of the committed LEF of every cell
 pinaccess:
@@ -56,7 +85,7 @@ drive: $(DRIVEN:%=build/gds/%.gds)
 # Parts of the first release not built yet
 # ---------------------------------------------------------------------------
 
-lib verilog block study doc tree64-full:
+block study doc tree64-full:
 	@echo "make $@: not built yet, see the whittle-tree rows of signoff/pending" >&2
 	@exit 1
 

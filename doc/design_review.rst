@@ -113,16 +113,20 @@ the cases, and section 2.2 the runs.
        capacitance includes that load seen through the on TG. Select arcs
        carry a margin measured with sg13g2_inv_1 driving the data pins, and
        the block's STA applies it.
-     - Holds, see section 2.2. Not built yet,
-       ``whittle-tree:case:driver-load``.
+     - Holds, see section 2.2. The Liberty gives the pass output of
+       wt_tgmux2_1 a max_capacitance of 0.0234 pF, each data pin the
+       capacitance it shows with its gate on, and the cell the select-arc
+       margin with sg13g2_inv_1 driving its data pins. The block's STA is not
+       built yet, ``whittle-tree:case:driver-load``.
    * - 2
      - Without arcs from S_N, STA cannot see a complement that arrives late or
        early, and a late S_N leaves both TGs on.
      - The characteriser writes arcs from S_N and from EN_N as well as from S
        and EN, each with its partner switching, so that STA takes the later
        pin for setup and the earlier for hold.
-     - Holds, see section 2.2. Not built yet,
-       ``whittle-tree:case:select-arcs``.
+     - Holds, see section 2.2. The Liberty of the central cells carries arcs
+       from S_N, S0_N, S1_N and S2_N, each from the transients of its partner
+       with the pair switching together. EN_N comes with wt_tinv_1.
    * - 3
      - The logic views ignore S_N, so a netlist that ties S_N to S simulates
        correctly while the silicon shorts A0 to A1.

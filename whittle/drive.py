@@ -5,16 +5,14 @@
 
 import argparse
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from whittle import spice
+from whittle.spice import kit, read_ports
+
 ROOT = Path(__file__).resolve().parent.parent
-KIT = "ihp-sg13g2"
 REFERENCE = "sg13g2_inv_1"
 
 # Typical corner, architecture section 6
@@ -24,12 +22,9 @@ CORNER      = "mos_tt"
 POINTS      = 61                       # per sweep, VDD/2 in 60 steps
 LIMIT       = 0.20                     # architecture, section 2
 
-DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 NETWORKS = ("pull-down", "pull-up")
 
-
-class DriveError(RuntimeError):
-    pass
+DriveError = spice.SpiceError
 
 
 # ---------------------------------------------------------------------------
@@ -152,76 +147,6 @@ def compare(measurement, reference):
 # Netlist
 # ---------------------------------------------------------------------------
 
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[fpnumkgt])?$", re.I)
-
-
-def logical_lines(text):
-    """Lines with continuations joined and comments dropped, with numbers."""
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise DriveError(f"line {number} continues nothing")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line))
-    return lines
-
-
-def device_line(words):
-    """Whether words are a subcircuit call of a kit MOS device or an R or C."""
-    head = words[0][0].upper()
-    if head == "X":
-        if len(words) < 6 or words[5] not in DEVICES:
-            return False
-        params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
-        return (all("=" in w for w in words[6:]) and "w" in params and "l" in params
-                and all(NUMBER.match(v) for v in params.values()))
-    if head in ("C", "R"):
-        return len(words) == 4 and bool(NUMBER.match(words[3]))
-    return False
-
-
-def read_ports(path, cell):
-    """Ports of the cell's subcircuit in a flat extracted netlist."""
-    path = Path(path)
-    if not path.is_file():
-        raise DriveError(f"no extracted netlist {path}")
-
-    ports, ended, devices = None, False, 0
-    for number, line in logical_lines(path.read_text(errors="replace")):
-        words = line.split()
-        keyword = words[0].lower()
-        if ended:
-            if keyword != ".end":
-                raise DriveError(f"{path} line {number} follows .ends: {line!r}")
-        elif ports is None:
-            if keyword != ".subckt" or len(words) < 2 or words[1] != cell:
-                raise DriveError(f"{path} line {number} is not .subckt {cell}: {line!r}")
-            ports = words[2:]
-        elif keyword == ".ends":
-            if len(words) > 2 or (len(words) == 2 and words[1] != cell):
-                raise DriveError(f"{path} line {number} closes another subcircuit: {line!r}")
-            ended = True
-        elif device_line(words):
-            devices += words[0][0].upper() == "X"
-        else:
-            raise DriveError(f"{path} line {number} is not understood: {line!r}")
-
-    if ports is None:
-        raise DriveError(f"{path} has no .subckt {cell}")
-    if not ended:
-        raise DriveError(f"{path}: .subckt {cell} has no .ends")
-    if not devices:
-        raise DriveError(f"{path}: .subckt {cell} has no {' or '.join(DEVICES)}")
-    if len(set(ports)) != len(ports):
-        raise DriveError(f"{path}: .subckt {cell} repeats a port")
-    return ports
-
-
 def connections(ports, spec, levels, output):
     """Nodes of the ports for one input state."""
     known = {spec.output: output, "VDD": "vdd", "VSS": "0"}
@@ -324,23 +249,8 @@ def path_resistance(network, volts, amps):
 # Run
 # ---------------------------------------------------------------------------
 
-def kit(environ=None):
-    """Model folder and .spiceinit of the kit's ngspice setup."""
-    environ = os.environ if environ is None else environ
-    pdk_root = environ.get("PDK_ROOT", "")
-    if not pdk_root:
-        raise DriveError("PDK_ROOT is not set")
-    ngspice = Path(pdk_root) / KIT / "libs.tech" / "ngspice"
-    for needed in (ngspice / "models" / "cornerMOSlv.lib", ngspice / ".spiceinit"):
-        if not needed.is_file():
-            raise DriveError(f"kit {KIT} under PDK_ROOT {pdk_root} has no {needed.name}")
-    return pdk_root, ngspice / "models", ngspice / ".spiceinit"
-
-
 def measure(netlist, cell, spec, folder):
     """Resistance of every path of both networks, from one ngspice run."""
-    if shutil.which("ngspice") is None:
-        raise DriveError("ngspice is not on PATH")
     pdk_root, models, spiceinit = kit()
     ports = read_ports(netlist, cell)
     for network in NETWORKS:
@@ -351,21 +261,7 @@ def measure(netlist, cell, spec, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.txt"):
         stale.unlink()
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "drive.sp").write_text(deck(netlist, cell, ports, spec, models))
-
-    # The kit's .spiceinit loads the PSP OSDI models through $PDK_ROOT/$PDK
-    environ = dict(os.environ, PDK_ROOT=pdk_root, PDK=KIT, OMP_NUM_THREADS="1")
-    log = folder / "ngspice.log"
-    with log.open("w") as stream:
-        status = subprocess.run(["ngspice", "-b", "drive.sp"], cwd=folder, env=environ,
-                                stdin=subprocess.DEVNULL, stdout=stream,
-                                stderr=subprocess.STDOUT).returncode
-    errors = [line.strip() for line in log.read_text(errors="replace").splitlines()
-              if re.search(r"\berror\b", line, re.I)]
-    if status != 0 or errors:
-        reason = errors[0] if errors else "no error line, see the log"
-        raise DriveError(f"ngspice exited {status}: {reason} ({log})")
+    spice.run(deck(netlist, cell, ports, spec, models), folder, "drive")
 
     result = Measurement(cell, spec.drive)
     for network in NETWORKS:

@@ -1,0 +1,160 @@
+# ---------------------------------------------------------------------------
+# verilog.py
+# Verilog models with specify delays from the Liberty
+# ---------------------------------------------------------------------------
+
+import argparse
+import bisect
+import re
+import sys
+from pathlib import Path
+
+from whittle import liberty
+from whittle.liberty import LibertyError
+
+ROOT = Path(__file__).resolve().parent.parent
+GENERATOR = "python -m whittle.verilog"
+TYPICAL = "lib/whittle_tt_1p20V_25C.lib"
+
+# Table point of every specify delay
+SLEW = 0.0966                          # ns
+LOAD = 0.0234                          # pF
+
+
+class VerilogError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Tables
+# ---------------------------------------------------------------------------
+
+def interpolate(axis, value):
+    """Index below value and the share of the step above it."""
+    if not axis or sorted(axis) != axis:
+        raise VerilogError(f"table index {axis} is not increasing")
+    if value < axis[0] or value > axis[-1]:
+        raise VerilogError(f"{value} lies outside the table index {axis[0]} to {axis[-1]}")
+    k = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2) if len(axis) > 1 else 0
+    if len(axis) == 1:
+        return 0, 0.0
+    return k, (value - axis[k]) / (axis[k + 1] - axis[k])
+
+
+def lookup(table, slew=SLEW, load=LOAD):
+    """Bilinear value of a delay table at one slew and load."""
+    slews, loads = liberty.axis(table, "index_1"), liberty.axis(table, "index_2")
+    rows = liberty.values(table)
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise VerilogError(f"table {table.kind} is not {len(slews)} by {len(loads)}")
+    i, a = interpolate(slews, slew)
+    j, b = interpolate(loads, load)
+    i1, j1 = min(i + 1, len(slews) - 1), min(j + 1, len(loads) - 1)
+    return ((1 - a) * (1 - b) * rows[i][j] + a * (1 - b) * rows[i1][j]
+            + (1 - a) * b * rows[i][j1] + a * b * rows[i1][j1])
+
+
+# ---------------------------------------------------------------------------
+# Model
+# ---------------------------------------------------------------------------
+
+def condition(text):
+    """A Liberty when or function as a Verilog expression."""
+    if not re.fullmatch(r"[A-Za-z0-9_!&|^() *+]*", text):
+        raise VerilogError(f"expression {text!r} has a sign that Verilog does not share")
+    return text.replace("*", "&").replace("+", "|")
+
+
+def timings(pin):
+    found = []
+    for timing in pin.find("timing"):
+        related = timing.attributes.get("related_pin")
+        if not isinstance(related, str):
+            raise VerilogError(f"a timing group of pin {pin.args[0]} has no related_pin")
+        found.append(timing)
+    return found
+
+
+def model(cell):
+    """Verilog text of one cell from its Liberty group."""
+    name = cell.args[0]
+    pins = cell.find("pin")
+    if not pins:
+        raise VerilogError(f"cell {name} has no pins")
+    outputs = [p for p in pins if p.attributes.get("direction") == "output"]
+    inputs = [p for p in pins if p.attributes.get("direction") == "input"]
+    if not outputs or len(outputs) + len(inputs) != len(pins):
+        raise VerilogError(f"cell {name} has a pin that is neither input nor output")
+    input_names = [p.args[0] for p in inputs]
+    pairs = [(p, f"{p}_N") for p in input_names if f"{p}_N" in input_names]
+    legal = " & ".join(f"({p} ^ {n})" for p, n in pairs)
+
+    lines = [f"module {name} ({', '.join(p.args[0] for p in pins)});"]
+    lines.append(f"\toutput {', '.join(p.args[0] for p in outputs)};")
+    lines.append(f"\tinput {', '.join(input_names)};")
+    lines.append("")
+    if pairs:
+        lines.append(f"\twire legal = {legal};")
+        lines.append("")
+        lines.append("\t// X while a select pair is not complementary")
+    for pin in outputs:
+        function = pin.attributes.get("function")
+        if not isinstance(function, str) or not function:
+            raise VerilogError(f"output {pin.args[0]} of {name} has no function")
+        body = condition(function)
+        lines.append(f"\tassign {pin.args[0]} = legal ? ({body}) : 1'bx;" if pairs
+                     else f"\tassign {pin.args[0]} = {body};")
+
+    lines += ["", "\tspecify"]
+    for pin in outputs:
+        for timing in timings(pin):
+            related = timing.attributes["related_pin"]
+            when = timing.attributes.get("when", "")
+            delays = [f"{lookup(timing.one(kind)):.4f}" for kind in ("cell_rise", "cell_fall")]
+            path = f"({related} => {pin.args[0]}) = ({', '.join(delays)});"
+            lines.append(f"\t\tif ({condition(when)}) {path}" if when else f"\t\t{path}")
+    lines += ["\tendspecify", "endmodule"]
+    return lines
+
+
+def write(typical, cells, out):
+    library = liberty.read(typical)
+    written = []
+    for name in cells:
+        cell = library.one("cell", name)
+        text = [f"// Generated by {GENERATOR} from {Path(typical).name}. Do not edit.",
+                f"// Specify delays are the tables' values at {SLEW} ns and {LOAD} pF.",
+                "",
+                "`timescale 1ns/1ps",
+                "`celldefine",
+                *model(cell),
+                "`endcelldefine",
+                ""]
+        path = Path(out) / f"{name}.v"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(text))
+        written.append(path)
+    return written
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--typical", default=str(ROOT / TYPICAL))
+    parser.add_argument("--out", default=str(ROOT / "build" / "verilog"))
+    args = parser.parse_args(argv)
+    try:
+        for path in write(args.typical, args.cells, args.out):
+            print(f"wrote {path}")
+    except (VerilogError, LibertyError) as error:
+        print(f"verilog: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

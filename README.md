@@ -4,14 +4,14 @@ whittle-tree is a standard-cell library for IHP SG13G2 built for wide multiplexe
 
 ## 1. Cells
 
-The first release holds the cells below. The four central cells come first, and the others start once those are signed off and routed in a block. The status column says what is built in this tree, and signoff/pending lists everything that is not.
+The first release holds the cells below. The four central cells come first, and the others start once those are signed off and routed in a block. Characterised cells have Liberty at the tt and ss corners and Verilog with specify delays (section 5). The status column says what is built in this tree, and signoff/pending lists everything that is not.
 
 | cell | function | select pins | output | status |
 |---|---|---|---|---|
-| wt_tgmux2_1 | Y = S ? A1 : A0, bare TG pair | S, S_N | pass | drawn, signed off for layout, pin access tested |
-| wt_tmux2i_1 | Y = !(S ? A1 : A0), two tri-state inverters | S, S_N | driven | drawn, signed off for layout, pin access tested, drive checked |
-| wt_tgseg8i_1 | Y = !A[{S2,S1,S0}], 8:1 segment, two TG levels closed by a tri-state level | S0..S2 and _N | driven | drawn, signed off for layout, pin access tested |
-| wt_selbuf_4 | S_N = !A from the first inverter, S = A from the second | | driven | drawn, signed off for layout, pin access tested |
+| wt_tgmux2_1 | Y = S ? A1 : A0, bare TG pair | S, S_N | pass | drawn, signed off for layout, pin access tested, characterised |
+| wt_tmux2i_1 | Y = !(S ? A1 : A0), two tri-state inverters | S, S_N | driven | drawn, signed off for layout, pin access tested, drive checked, characterised |
+| wt_tgseg8i_1 | Y = !A[{S2,S1,S0}], 8:1 segment, two TG levels closed by a tri-state level | S0..S2 and _N | driven | drawn, signed off for layout, pin access tested, characterised |
+| wt_selbuf_4 | S_N = !A from the first inverter, S = A from the second | | driven | drawn, signed off for layout, pin access tested, characterised |
 | wt_tgmux2i_1, wt_tmux2i_2, wt_tmux2i_4, wt_tgseg4i_1, wt_tinv_1 | see the architecture | | | not drawn |
 
 Selects arrive as complementary pairs from a shared wt_selbuf_4. Every pair is legal only as exact complements, and the functional models drive Y to X when a pair is not complementary, because both TGs of a pair then conduct and short A0 to A1.
@@ -31,7 +31,7 @@ The pins of the bare TG mux are listed below. All are on Metal1.
 
 ### 1.2 wt_tmux2i_1 pins
 
-The tri-state-inverter mux has the pins below, all on Metal1. Each tri-state inverter stacks a data device and a select device, each twice the standard width, so that the pull-up and pull-down match sg13g2_inv_1 (section 5.1).
+The tri-state-inverter mux has the pins below, all on Metal1. Each tri-state inverter stacks a data device and a select device, each twice the standard width, so that the pull-up and pull-down match sg13g2_inv_1 (section 6.1).
 
 | pin | direction | function |
 |---|---|---|
@@ -68,7 +68,7 @@ The select buffer's pins are listed below. Each stage is four times the width of
 
 ## 2. Getting started
 
-Two commands do all set-up on a fresh machine of this project's kind. `make` builds the library, and `make check` builds it, installs the test packages into build/venv, runs the tests and runs the sign-off.
+Two commands do all set-up on a fresh machine of this project's kind. `make` builds the library, its GDS, LEF, extracted netlists, Liberty and Verilog, and `make check` builds it, installs the test packages into build/venv, runs the tests and runs the sign-off.
 
 ```
 make
@@ -83,11 +83,11 @@ The tools below must be on the machine. They are not installed by the project, e
 | Magic 8.3 | LEF abstracts |
 | ihp-sg13g2 under PDK_ROOT (default /opt/pdk) | PCells, models, rule decks |
 | Icarus Verilog | tests of the functional models |
-| ngspice 45 | the drive check |
+| ngspice 45 | the characteriser and the drive check |
 | Python 3.11 with venv and pip | the whittle package and pytest |
 | OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow) | the pin access test, on the platform ihp-sg13g2 |
 | GNU make, patch | the build and signoff's faults |
-| signoff | the project's sign-off, see section 3 |
+| signoff | the project's sign-off and the extracted netlists, see section 3 |
 
 ## 3. Sign-off
 
@@ -161,9 +161,50 @@ The pads of the cells are drawn as below, in um. Each pad is at least 0.18 um fr
 | wt_selbuf_4 | S_N | 0.78 to 2.61 by 1.38 to 2.02 | x 0.78 to 0.94 and 1.80 to 1.96 |
 | wt_selbuf_4 | S | 2.82 to 4.00 by 1.38 to 2.02 | x 2.82 to 2.98 and 3.84 to 4.00 |
 
-## 5. Checks of the project's own
+## 5. Liberty and Verilog
 
-### 5.1 Drive
+### 5.1 Characterisation
+
+`python3 -m whittle.characterise` writes the Liberty of the four central cells at both locked corners, lib/whittle_tt_1p20V_25C.lib and lib/whittle_ss_1p08V_125C.lib, from build/extracted/CELL.spice, the netlists that `signoff extract` writes. It runs one ngspice process for each cell and corner with one thread, loads the kit's cornerMOSlv.lib and .spiceinit, and drives the session through a pipe, so the whole grid of a cell runs in that one process. Corners, supplies and temperatures are read from the locked signoff/whittle.limits.toml. The tables follow the kit's Liberty, as listed below.
+
+| item | value |
+|---|---|
+| units | ns, pF, pW, and pJ for internal energy |
+| delay | 50% of the input to 50% of the output |
+| slew | 20% to 80%, for the table index and for the output |
+| input slews | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 ns |
+| loads | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 pF |
+| input | a straight ramp from an ideal source, rising and then falling in one transient |
+| ngspice options | method=gear, reltol=2e-3, trtol=0.5, chgtol=1e-16 |
+
+Each cell's Boolean function gives its arcs. A data pin has one sense and a timing group without a when. A select pin of a mux has two senses, and each gets a group whose when lists the routings of that sense, for example `!A0&A1` for S of wt_tgmux2_1. The characteriser simulates each group at slew 0.3294 ns and 1 fF in one side state for each term of its when, plus one more where the group has a single term, and runs the grid in the state of the greatest sum of rising and falling delay. The complement pin of a pair switches against its partner at the same instant, so its arcs reuse the partner's transients with the sense reversed, as the review case on select arcs requires (doc/design_review.rst, section 2).
+
+The other figures come from the same session.
+
+| figure | how it is measured |
+|---|---|
+| pin capacitance | the greatest charge over swing of the pin's source over the side-state runs, rising, falling and their mean |
+| internal energy of an arc | supply energy over each edge's window, less leakage and less C VDD^2 where the supply charges the load |
+| internal energy of an input | the same, at 0.0186 and 2.5074 ns, in one state where no output moves |
+| leakage | power from every source in every legal input state, in one DC sweep whose inputs follow a Gray code |
+| max_capacitance | 0.3 pF on driven outputs, 0.0234 pF on the pass output of wt_tgmux2_1 |
+| select-arc margin | the greatest increase of a select arc's delay with sg13g2_inv_1 driving the data pins, cells with a pass output only |
+
+A TG data pin's capacitance is therefore taken with its gate on, and takes in the cell's output node and the other gate's diffusion. It does not take in the load beyond the output, because signoff holds every input capacitance within a factor of 1.35 of its own charge over swing with 1 fF on the output. The output of wt_tgmux2_1 carries a max_capacitance of 0.0234 pF, because the tables assume an ideal source behind the TG and the delay that a real driver adds grows with the load (doc/design_review.rst, case 1). For the same reason the characteriser measures a select-arc margin for each cell with a pass output. It runs each select arc again at 0.3294 ns and 0.0234 pF with an extracted sg13g2_inv_1 driving each data pin, and writes the greatest difference from the table as a comment at the head of the cell in the Liberty. A block's STA adds it to the select arcs of those cells, which block/mux64 is to do.
+
+The command exits 2 and writes no Liberty when a netlist is missing or does not read, when its ports do not fit the cell's entry, when ngspice is missing, reports an error or fails a measurement, when an output line does not parse, or when an output is more than 2% of VDD from its rail at the end of an edge's window.
+
+### 5.2 Verilog
+
+`python3 -m whittle.verilog` writes cells/CELL/CELL.v from the typical Liberty. The model assigns each output from its Liberty function, and drives it to X while a select pair, a pin PIN with a pin PIN_N, is not complementary. Its specify block holds one path for each timing group, conditioned on the group's when, with the cell_rise and cell_fall values at 0.0966 ns and 0.0234 pF.
+
+### 5.3 Build
+
+`make` extracts the four cells and sg13g2_inv_1 with `signoff extract` (`make extract`), characterises them (`make lib`) and writes the Verilog (`make verilog`) into build/. `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones, and signoff's rebuilt check holds each pair equal. CI runs the whole build from source on every run. For use in a flow, the Liberty files are the ones section 7 names.
+
+## 6. Checks of the project's own
+
+### 6.1 Drive
 
 A cell of drive d has pull-up and pull-down resistance within 20% of sg13g2_inv_1 divided by d, at the typical corner (tt, 1.20 V, 25 C), as the architecture defines drive. whittle/drive.py measures both networks of a cell and of sg13g2_inv_1 on the netlists that `signoff extract` writes. The resistance of a network is the mean of V/I over the first half of the output swing, R = 1/(VDD/2) times the integral of V/I(V) dV from VDD/2 to VDD, where V is the voltage across the network. ngspice sweeps a source on the output in 61 points, from VDD down for the pull-down and from 0 up for the pull-up, with the inputs of each path held as the module's table gives them. Each network takes its worst path, and the cell's figure is the greater of its pull-up and pull-down.
 
@@ -171,13 +212,13 @@ A cell of drive d has pull-up and pull-down resistance within 20% of sg13g2_inv_
 
 The check is tested in tests/test_drive.py on inverters drawn just inside and just past 20% on each side, on cells whose pull-up or pull-down is the weaker and whose A0 or A1 path is the weaker, and on missing and garbled input. One figure is held to a hand calculation from the device sizes. Two NMOS in series, each twice the width of one NMOS, have about the resistance of that one device, so the hand calculation puts the pull-down of the wt_tmux2i_1 schematic at 1.0 times that of sg13g2_inv_1. The test allows 0.7 to 1.3, which a stack at the standard width, about 2.0, would fail.
 
-### 5.2 Cell area
+### 6.2 Cell area
 
 The specification bounds the area of the central cells by the boundary area of the kit cells they replace, 18.144 um2 for sg13g2_mux2_1 and 94.349 um2 for two sg13g2_mux4_1 and one sg13g2_mux2_1. signoff reports CELL.area_um2 as the boundary area but judges the area rows on the cell's bounding box. That box takes in the NWell 0.24 um past each side and 0.39 um above the row, and the VSS rail 0.22 um below it, so it is 4.39 um tall and 0.48 um wider than the cell, and a cell exactly as large as sg13g2_mux2_1 fails its row. wt_tmux2i_1, as wide as sg13g2_mux2_1, fails there, and signoff/pending keeps the row open with a reason starting with tool:.
 
 `python3 -m whittle.area` stands in for that row. It reads the prBoundary of each cell that has an area row from build/gds/CELL.gds, judges it against the row's limit in the locked signoff/whittle.limits.toml, and exits 0, 1 or 2 as the drive check does. tests/test_area.py runs it on a boundary at the limit and one 5 nm wider, on two rows in both orders, on missing, garbled and doubled boundaries and garbled limits, and on the library's built cells.
 
-## 6. Use in OpenROAD-flow-scripts
+## 7. Use in OpenROAD-flow-scripts
 
 The ihp-sg13g2 platform of OpenROAD-flow-scripts takes extra cells through the variables below. It reads Liberty only through the three corner variables and does not read ADDITIONAL_LIBS.
 
@@ -185,38 +226,46 @@ The ihp-sg13g2 platform of OpenROAD-flow-scripts takes extra cells through the v
 |---|---|
 | ADDITIONAL_LEFS | cells/CELL/CELL.lef of every cell used |
 | ADDITIONAL_GDS | build/gds/CELL.gds of every cell used |
-| ADDITIONAL_TYP_LIBS | the typical Liberty, once written |
-| ADDITIONAL_SLOW_LIBS | the slow Liberty, once written |
-| ADDITIONAL_FAST_LIBS | the fast Liberty, once written |
+| ADDITIONAL_TYP_LIBS | lib/whittle_tt_1p20V_25C.lib |
+| ADDITIONAL_SLOW_LIBS | lib/whittle_ss_1p08V_125C.lib |
+| ADDITIONAL_FAST_LIBS | none yet, the fast corner comes after the first release |
 
-The library has no Liberty yet (signoff/pending, whittle:liberty), so a flow can place and route the cells but not time them.
-
-### 6.1 Pin access test
+### 7.1 Pin access test
 
 `make pinaccess` runs the pin access test on the committed LEF of every cell, and pytest runs it too. It reads the platform's tech LEF, the kit's cell LEF and the cell's LEF in OpenROAD, draws rows on the CoreSite and the tracks of the platform's make_tracks.tcl, and places the cell between two sg13g2_and2_1 at each of the 7 site offsets of the 3.36 um period of the 0.48 um site against the 0.42 um Metal2 tracks. It does so in every orientation that the rows and the cell's SYMMETRY allow, N and FN on R0 rows and FS and S on MX rows, which gives 28 placements for a cell with SYMMETRY X Y. sg13g2_and2_1 has signal Metal1 closer to both of its sides than any other kit cell. OpenROAD's `pin_access` then runs with the platform's routing layers, Metal2 to Metal5.
 
 `pin_access` names every pin without an access point and stops. The test records those pins, takes them off their nets and runs it again, so it names every failing pin in one OpenROAD run per cell, with at most one `pin_access` run more than the placed signal pins. OpenROAD runs with as many threads as the process may use, because `pin_access` works through the unique placements in parallel. A pin without a preferred access point after the last run fails as well. A failure names the cell, pin, site offset, orientation and row. A missing tool, LEF or platform file, a LEF that does not read, and an OpenROAD run that ends without its result all fail the test.
 
-## 7. Repository
+## 8. Repository
 
 The folders are laid out as below.
 
 | folder | contents |
 |---|---|
 | cells/CELL/ | CELL.cdl, CELL.rb, CELL.lef, CELL.v |
+| lib/ | Liberty, one file per corner |
 | layout/ | Ruby row template and helpers, Magic Tcl for LEF |
-| whittle/ | Python package, now the layout and LEF build, the schematic writer, the pin access test, and the drive and area checks |
+| whittle/ | Python package, now the layout and LEF build, the schematic writer, the ngspice session helpers, the characteriser, the Liberty and Verilog writers, the pin access test, and the drive and area checks |
 | signoff/ | whittle.toml, whittle.limits.toml (locked), pending |
 | tests/ | pytest, tests/cases/ for own inputs, tests/faults/ for planted bugs |
 | doc/ | design_review.rst |
 
-## 8. Tests and faults
+## 9. Tests and faults
 
-`make check` runs pytest on tests/ and then `signoff run signoff/whittle.toml`. pytest covers the layout build on good and bad input with the pin rules of section 4.1, the pin directions read from the schematics, the schematic writer against the committed schematics, the views of each cell, the select-pair behaviour of the functional models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1, the drive and area checks of section 5, wt_tgmux2_1 and wt_tmux2i_1 drawn at twice the standard width and passing signoff's drc and lvs and `signoff extract` from a configuration under build/twice/, with wt_tmux2i_1 at four times as a listed miss, and the pin access test of section 6.1 on every library cell and on the cases in tests/cases/pinaccess/. There, case_strap has a pin hemmed in by two straps at minimum spacing and must fail in all 28 placements, and case_pad, the same cell with that pin widened to a pad, must pass. signoff plants tests/faults/tg_drop_pmos.patch, which removes one PMOS of a TG from wt_tgmux2_1's layout source, in a copy of the project and requires its LVS to fail.
+`make check` runs pytest on tests/ and then `signoff run signoff/whittle.toml`. pytest covers the layout build on good and bad input with the pin rules of section 4.1, the pin directions read from the schematics, the schematic writer against the committed schematics, the views of each cell, the select-pair behaviour of the functional models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1, the drive and area checks of section 6, wt_tgmux2_1 and wt_tmux2i_1 drawn at twice the standard width and passing signoff's drc and lvs and `signoff extract` from a configuration under build/twice/, with wt_tmux2i_1 at four times as a listed miss, and the pin access test of section 7.1 on every library cell and on the cases in tests/cases/pinaccess/. There, case_strap has a pin hemmed in by two straps at minimum spacing and must fail in all 28 placements, and case_pad, the same cell with that pin widened to a pad, must pass. tests/test_characterise.py tests the characteriser's functions, arcs and when terms, its pick of the slowest side state with unequal delays in both orders, its settling limit just inside and just past 2%, its energy and charge arithmetic, and its failures on missing and garbled netlists, a missing ngspice, an ngspice error, a failed measurement and unparsed output lines, none of which writes a Liberty. It runs a two by two grid on an inverter from netlist to Liberty, and holds two figures of the committed Liberty to hand calculations, as the table below gives. tests/test_verilog.py tests the Liberty writer and reader, the table lookup at and between grid points and just outside them, and the models.
 
-## 9. Measured figures
+| figure | hand calculation | allowed |
+|---|---|---|
+| capacitance of wt_selbuf_4 A at tt | oxide capacitance of the first inverter's gates, 2.96 and 4.48 um by 0.13 um, about 16.1 fF | 0.7 to 1.4 times |
+| cell_rise and cell_fall of wt_tmux2i_1 A0 to Y at tt, 0.0186 ns, 0.3 pF | 0.693 times the pull-up or pull-down resistance of section 6.1 times 0.3 pF | 0.85 to 1.15 times |
 
-### 9.1 CI stage times
+A swapped edge moves each delay by about 40% and a factor of 2 in either figure falls outside its range.
+
+signoff plants two faults in a copy of the project. tests/faults/tg_drop_pmos.patch removes one PMOS of a TG from wt_tgmux2_1's layout source, and its LVS must fail. tests/faults/mux2_swap_inputs.patch swaps A0 and A1 of wt_tgmux2_1 in both its schematic and its layout source, so LVS still passes while the transistors disagree with the Verilog, and its logic check must fail.
+
+## 10. Measured figures
+
+### 10.1 CI stage times
 
 The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 4d5dc0d on 2026-12-19, on an eight-core machine. The check stage holds pytest and signoff, and pytest runs the pin access test on the four cells and its cases.
 
@@ -228,9 +277,9 @@ The time of each CI stage is printed in the CI log as `stage NAME: N s`. The fig
 | signoff run | 41 s |
 | check (pytest and signoff run) | 292 s |
 
-### 9.2 Cell areas and wiring
+### 10.2 Cell areas and wiring
 
-The table below gives signoff's boundary areas and wiring capacitance from the same run, beside the kit cells that each cell replaces. The bounding box is the figure on which signoff judges the area rows (section 5.2).
+The table below gives signoff's boundary areas and wiring capacitance from the same run, beside the kit cells that each cell replaces. The bounding box is the figure on which signoff judges the area rows (section 6.2).
 
 | cell | area (um2) | bounding box (um2) | wiring (fF) | kit cells replaced | kit area (um2) |
 |---|---|---|---|---|---|
@@ -241,7 +290,7 @@ The table below gives signoff's boundary areas and wiring capacitance from the s
 
 wt_tmux2i_1 is as large as sg13g2_mux2_1. Its rows leave 0.96 um between the NMOS and the PMOS, room for two Metal1 tracks, so the select pads take one track in each half and the data nets run on bands over the rows. That plan needs 4.51 um, 0.19 um more than nine sites.
 
-### 9.3 Pin access run times
+### 10.3 Pin access run times
 
 The times below are those of `python3 -m whittle.pinaccess CELL` for each cell over 28 placements, in the same clone on the same day, with all eight cores and with the process held to two by `taskset -c 0,1`. wt_tgseg8i_1 has the most pins, and pin access on the four cells takes about 6.5 minutes on two cores, more than the 6 minutes the architecture's budget gives the whole pytest stage there.
 
@@ -252,7 +301,7 @@ The times below are those of `python3 -m whittle.pinaccess CELL` for each cell o
 | wt_tgseg8i_1 | 59 | 237 |
 | wt_selbuf_4 | 10 | 34 |
 
-### 9.4 Drive
+### 10.4 Drive
 
 `make drive` in the same clone gave the figures below at tt. Both lie within 20% of sg13g2_inv_1, so wt_tmux2i_1 is drive 1.
 
@@ -261,6 +310,6 @@ The times below are those of `python3 -m whittle.pinaccess CELL` for each cell o
 | pull-down | 3030 | 3262 | 0.929 |
 | pull-up | 4270 | 4084 | 1.046 |
 
-### 9.5 Review cases
+### 10.5 Review cases
 
 The decks in tests/cases/review/ simulate two cases of the second plan review on the extracted wt_tgmux2_1 and sg13g2_inv_1 at tt. `bash tests/cases/review/run.sh` runs them after `signoff extract signoff/whittle.toml wt_tgmux2_1 sg13g2_inv_1`, and doc/design_review.rst gives their figures and the rules they set for the characteriser.
