@@ -115,6 +115,20 @@ def test_slowest_of_no_state_fails():
         characterise.slowest([])
 
 
+@pytest.mark.parametrize("charges, expected", [
+    ([(0.002, 0.003), (0.004, 0.001)], (0.004, 0.003, 0.0025)),
+    ([(0.004, 0.001), (0.002, 0.003)], (0.004, 0.003, 0.0025)),
+    ([(0.007, 0.007), (0.002, 0.002)], (0.007, 0.007, 0.007)),
+])
+def test_capacitance_takes_the_greatest_charge(charges, expected):
+    assert characterise.capacitance(charges) == pytest.approx(expected)
+
+
+def test_capacitance_of_no_run_fails():
+    with pytest.raises(CharacteriseError, match="no run"):
+        characterise.capacitance([])
+
+
 @pytest.mark.parametrize("differences, expected", [
     ([0.010, 0.030], 0.030),
     ([0.030, 0.010], 0.030),

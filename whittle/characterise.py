@@ -38,7 +38,7 @@ PASS_MAX_LOAD = 0.0234                 # pF, see doc/design_review.rst case 1
 DRIVER        = "sg13g2_inv_1"         # drives the data pins for the select-arc margin
 
 # Looser than signoff's own runs, so that both corners fit the time budget
-OPTIONS = "noinit klu method=gear reltol=2e-3 chgtol=1e-16 trtol=0.5"
+OPTIONS = "noinit klu method={method} reltol=2e-3 chgtol=1e-16 trtol=0.5"
 
 
 class CharacteriseError(RuntimeError):
@@ -55,6 +55,7 @@ class Design:
     pairs:     dict = field(default_factory=dict)      # true select: its complement
     passes:    tuple = ()              # outputs charged through TGs from the data inputs
     kohm:      float = 6.0             # output resistance for the settling time
+    method:    str = "gear"            # ngspice integration
 
 
 def mux(selects, data, invert):
@@ -66,13 +67,17 @@ def mux(selects, data, invert):
     return f"!({body})" if invert else body
 
 
+# Trapezoidal integration takes about a fifth fewer Newton iterations on the
+# grid of wt_tgseg8i_1 at the same error, and rings at the bare TG output of
+# wt_tgmux2_1, where it misses signoff's arcs by up to 11%.
 DESIGNS = {
     "wt_tgmux2_1":  Design({"Y": mux(["S"], ["A0", "A1"], False)},
                            pairs={"S": "S_N"}, passes=("Y",), kohm=4.0),
     "wt_tmux2i_1":  Design({"Y": mux(["S"], ["A0", "A1"], True)},
                            pairs={"S": "S_N"}, kohm=6.0),
     "wt_tgseg8i_1": Design({"Y": mux(["S0", "S1", "S2"], [f"A{k}" for k in range(8)], True)},
-                           pairs={"S0": "S0_N", "S1": "S1_N", "S2": "S2_N"}, kohm=8.0),
+                           pairs={"S0": "S0_N", "S1": "S1_N", "S2": "S2_N"}, kohm=8.0,
+                           method="trap"),
     "wt_selbuf_4":  Design({"S_N": "!A", "S": "A"}, kohm=3.0),
 }
 
@@ -95,26 +100,14 @@ def expression(text):
         words.append(match.group(1))
         position = match.end()
 
-    def parse_or(k):
-        left, k = parse_xor(k)
-        while k < len(words) and words[k] in "|+":
-            right, k = parse_xor(k + 1)
-            left = (lambda a, b: lambda s: a(s) or b(s))(left, right)
-        return left, k
-
-    def parse_xor(k):
-        left, k = parse_and(k)
-        while k < len(words) and words[k] == "^":
-            right, k = parse_and(k + 1)
-            left = (lambda a, b: lambda s: a(s) != b(s))(left, right)
-        return left, k
-
-    def parse_and(k):
-        left, k = parse_not(k)
-        while k < len(words) and words[k] in "&*":
-            right, k = parse_not(k + 1)
-            left = (lambda a, b: lambda s: a(s) and b(s))(left, right)
-        return left, k
+    def binary(operand, signs, combine):
+        def parse(k):
+            left, k = operand(k)
+            while k < len(words) and words[k] in signs:
+                right, k = operand(k + 1)
+                left = (lambda a, b: lambda s: combine(a(s), b(s)))(left, right)
+            return left, k
+        return parse
 
     def parse_not(k):
         if k >= len(words):
@@ -132,6 +125,10 @@ def expression(text):
         if not words[k][0].isalpha() and words[k][0] != "_":
             raise CharacteriseError(f"function {text!r} has {words[k]!r} where a name belongs")
         return (lambda name: lambda s: bool(s[name]))(words[k]), k + 1
+
+    parse_and = binary(parse_not, "&*", lambda a, b: a and b)
+    parse_xor = binary(parse_and, "^", lambda a, b: a != b)
+    parse_or = binary(parse_xor, "|+", lambda a, b: a or b)
 
     function, end = parse_or(0)
     if end != len(words):
@@ -349,10 +346,10 @@ def node(pin):
     return pin.lower()
 
 
-def deck(cell, netlist, ports, inputs, outputs, corner, models):
+def deck(cell, netlist, ports, inputs, outputs, corner, models, method="gear"):
     lines = [f"characterisation of {cell} at {corner.name}",
              *spice.header(corner, models),
-             f".option {OPTIONS}",
+             f".option {OPTIONS.format(method=method)}",
              f".include {Path(netlist).resolve()}",
              f"x{cell} {' '.join(node(p) for p in ports)} {cell}",
              f"vvdd {node('VDD')} 0 {corner.vdd:g}",
@@ -537,7 +534,8 @@ def characterise(cell, corner, netlist, lef, folder, log=print, driver=None):
     area = lef_area(lef)
 
     _, models, _ = spice.kit()
-    session = Session(deck(cell, netlist, ports, inputs, outputs, corner, models), folder, cell)
+    session = Session(deck(cell, netlist, ports, inputs, outputs, corner, models, design.method),
+                      folder, cell)
     count = itertools.count()
 
     def run(edge, inverted=()):
@@ -617,11 +615,8 @@ def characterise(cell, corner, netlist, lef, folder, log=print, driver=None):
         for pin, found in charges.items():
             if not found:
                 raise CharacteriseError(f"{cell}: input {pin} moves no output")
-            rise = max(c[0] for c in found)
-            fall = max(c[1] for c in found)
-            pins[pin].rise_capacitance = rise
-            pins[pin].fall_capacitance = fall
-            pins[pin].capacitance = max((c[0] + c[1]) / 2 for c in found)
+            (pins[pin].rise_capacitance, pins[pin].fall_capacitance,
+             pins[pin].capacitance) = capacitance(found)
 
         if design.passes:
             data = [p for p in true_inputs if p not in design.pairs]
@@ -646,6 +641,14 @@ def characterise(cell, corner, netlist, lef, folder, log=print, driver=None):
     finally:
         session.close()
     return cell_data
+
+
+def capacitance(charges):
+    """Greatest rising, falling and mean charge over swing of a pin's runs."""
+    if not charges:
+        raise CharacteriseError("no run to take a pin capacitance from")
+    return (max(rise for rise, _ in charges), max(fall for _, fall in charges),
+            max((rise + fall) / 2 for rise, fall in charges))
 
 
 def margin(differences):
@@ -688,7 +691,7 @@ def leakage_deck(cell, netlist, ports, inputs, true_inputs, design, corner, mode
     vdd = corner.vdd
     lines = [f"leakage of {cell} at {corner.name}",
              *spice.header(corner, models),
-             f".option {OPTIONS}",
+             f".option {OPTIONS.format(method='gear')}",
              f".include {Path(netlist).resolve()}",
              f"x{cell} {' '.join(node(p) for p in ports)} {cell}",
              f"vvdd {node('VDD')} 0 {vdd:g}",

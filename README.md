@@ -179,6 +179,8 @@ The pads of the cells are drawn as below, in um. Each pad is at least 0.18 um fr
 
 Each cell's Boolean function gives its arcs. A data pin has one sense and a timing group without a when. A select pin of a mux has two senses, and each gets a group whose when lists the routings of that sense, for example `!A0&A1` for S of wt_tgmux2_1. The characteriser simulates each group at slew 0.3294 ns and 1 fF in one side state for each term of its when, plus one more where the group has a single term, and runs the grid in the state of the greatest sum of rising and falling delay. The complement pin of a pair switches against its partner at the same instant, so its arcs reuse the partner's transients with the sense reversed, as the review case on select arcs requires (doc/design_review.rst, section 2).
 
+The tables keep the kit's seven slews and seven loads. No point is added, because signoff's arcs check compares the tables at their sharpest bends as well as at a grid point and finds every one within its tolerance (section 10.6).
+
 The other figures come from the same session.
 
 | figure | how it is measured |
