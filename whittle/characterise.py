@@ -67,9 +67,8 @@ def mux(selects, data, invert):
     return f"!({body})" if invert else body
 
 
-# Trapezoidal integration takes about a fifth fewer Newton iterations on the
-# grid of wt_tgseg8i_1 at the same error, and rings at the bare TG output of
-# wt_tgmux2_1, where it misses signoff's arcs by up to 11%.
+# Trapezoidal integration needs fewer Newton iterations on wt_tgseg8i_1 for
+# the same error, and rings at the bare TG output of wt_tgmux2_1.
 DESIGNS = {
     "wt_tgmux2_1":  Design({"Y": mux(["S"], ["A0", "A1"], False)},
                            pairs={"S": "S_N"}, passes=("Y",), kohm=4.0),

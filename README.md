@@ -175,9 +175,11 @@ The pads of the cells are drawn as below, in um. Each pad is at least 0.18 um fr
 | input slews | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 ns |
 | loads | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 pF |
 | input | a straight ramp from an ideal source, rising and then falling in one transient |
-| ngspice options | method=gear, reltol=2e-3, trtol=0.5, chgtol=1e-16 |
+| ngspice options | method=gear, trap for wt_tgseg8i_1, reltol=2e-3, trtol=0.5, chgtol=1e-16 |
 
 Each cell's Boolean function gives its arcs. A data pin has one sense and a timing group without a when. A select pin of a mux has two senses, and each gets a group whose when lists the routings of that sense, for example `!A0&A1` for S of wt_tgmux2_1. The characteriser simulates each group at slew 0.3294 ns and 1 fF in one side state for each term of its when, plus one more where the group has a single term, and runs the grid in the state of the greatest sum of rising and falling delay. The complement pin of a pair switches against its partner at the same instant, so its arcs reuse the partner's transients with the sense reversed, as the review case on select arcs requires (doc/design_review.rst, section 2).
+
+The options are looser than signoff's own, and wt_tgseg8i_1 integrates by the trapezoidal rule, which needed fewer Newton iterations than gear integration for the same error on a sample grid of that cell, so that both corners come closer to the time of section 10.6. That sample run was not kept. The bare TG output of wt_tgmux2_1 rings under the trapezoidal rule, so the other cells keep gear integration.
 
 The tables keep the kit's seven slews and seven loads. No point is added, because signoff's arcs check compares the tables at their sharpest bends as well as at a grid point and finds every one within its tolerance (section 10.6).
 
@@ -254,14 +256,15 @@ The folders are laid out as below.
 
 ## 9. Tests and faults
 
-`make check` runs pytest on tests/ and then `signoff run signoff/whittle.toml`. pytest covers the layout build on good and bad input with the pin rules of section 4.1, the pin directions read from the schematics, the schematic writer against the committed schematics, the views of each cell, the select-pair behaviour of the functional models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1, the drive and area checks of section 6, wt_tgmux2_1 and wt_tmux2i_1 drawn at twice the standard width and passing signoff's drc and lvs and `signoff extract` from a configuration under build/twice/, with wt_tmux2i_1 at four times as a listed miss, and the pin access test of section 7.1 on every library cell and on the cases in tests/cases/pinaccess/. There, case_strap has a pin hemmed in by two straps at minimum spacing and must fail in all 28 placements, and case_pad, the same cell with that pin widened to a pad, must pass. tests/test_characterise.py tests the characteriser's functions, arcs and when terms, its pick of the slowest side state with unequal delays in both orders, its settling limit just inside and just past 2%, its energy and charge arithmetic, and its failures on missing and garbled netlists, a missing ngspice, an ngspice error, a failed measurement and unparsed output lines, none of which writes a Liberty. It runs a two by two grid on an inverter from netlist to Liberty, and holds two figures of the committed Liberty to hand calculations, as the table below gives. tests/test_verilog.py tests the Liberty writer and reader, the table lookup at and between grid points and just outside them, and the models.
+`make check` runs pytest on tests/ and then `signoff run signoff/whittle.toml`. pytest covers the layout build on good and bad input with the pin rules of section 4.1, the pin directions read from the schematics, the schematic writer against the committed schematics, the views of each cell, the select-pair behaviour of the functional models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1, the drive and area checks of section 6, wt_tgmux2_1 and wt_tmux2i_1 drawn at twice the standard width and passing signoff's drc and lvs and `signoff extract` from a configuration under build/twice/, with wt_tmux2i_1 at four times as a listed miss, and the pin access test of section 7.1 on every library cell and on the cases in tests/cases/pinaccess/. There, case_strap has a pin hemmed in by two straps at minimum spacing and must fail in all 28 placements, and case_pad, the same cell with that pin widened to a pad, must pass. tests/test_characterise.py tests the characteriser's functions, arcs and when terms, its pick of the slowest side state with unequal delays in both orders, its settling limit just inside and just past 2%, its energy and charge arithmetic, its picks of pin capacitance and select-arc margin with unequal values in both orders, and its failures on missing and garbled netlists, a missing ngspice, an ngspice error, a failed measurement and unparsed output lines, none of which writes a Liberty. It runs a two by two grid on an inverter from netlist to Liberty, and holds three figures of the committed Liberty to hand calculations, as the table below gives. tests/test_verilog.py tests the Liberty writer and reader, the table lookup at and between grid points and just outside them, and the models.
 
 | figure | hand calculation | allowed |
 |---|---|---|
 | capacitance of wt_selbuf_4 A at tt | oxide capacitance of the first inverter's gates, 2.96 and 4.48 um by 0.13 um, about 16.1 fF | 0.7 to 1.4 times |
 | cell_rise and cell_fall of wt_tmux2i_1 A0 to Y at tt, 0.0186 ns, 0.3 pF | 0.693 times the pull-up or pull-down resistance of section 6.1 times 0.3 pF | 0.85 to 1.15 times |
+| select-arc margin of wt_tgmux2_1 at tt | 0.693 times the pull-up of sg13g2_inv_1 in section 10.4, 4084 ohm, times 0.0234 pF and the A0 capacitance | 0.5 to 1.2 times |
 
-A swapped edge moves each delay by about 40% and a factor of 2 in either figure falls outside its range.
+A swapped edge moves each delay of wt_tmux2i_1 by about 40%, and a factor of 2 in any of the three figures falls outside its range. The margin comes out at 0.68 times its estimate, because the driver sits near its rail, where its resistance is below the switching resistance.
 
 signoff plants two faults in a copy of the project. tests/faults/tg_drop_pmos.patch removes one PMOS of a TG from wt_tgmux2_1's layout source, and its LVS must fail. tests/faults/mux2_swap_inputs.patch swaps A0 and A1 of wt_tgmux2_1 in both its schematic and its layout source, so LVS still passes while the transistors disagree with the Verilog, and its logic check must fail.
 
@@ -269,19 +272,19 @@ signoff plants two faults in a copy of the project. tests/faults/tg_drop_pmos.pa
 
 ### 10.1 CI stage times
 
-The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 4d5dc0d on 2026-12-19, on an eight-core machine. The check stage holds pytest and signoff, and pytest runs the pin access test on the four cells and its cases.
+The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 0966690 on 2026-12-20, on an eight-core machine. The library stage now extracts and characterises the cells, and the check stage holds pytest and signoff, where pytest runs the pin access test on the four cells and its cases and signoff runs the arcs check. pytest passed 239 tests with one expected failure, the listed miss of section 4.
 
 | stage | time |
 |---|---|
 | install (apt, venv, pip) | 16 s |
-| library (GDS and LEF of four cells) | 22 s |
-| pytest | 251 s |
-| signoff run | 41 s |
-| check (pytest and signoff run) | 292 s |
+| library (GDS, LEF, extraction, Liberty and Verilog of four cells) | 227 s |
+| pytest | 266 s |
+| signoff run | 240 s |
+| check (pytest and signoff run) | 506 s |
 
 ### 10.2 Cell areas and wiring
 
-The table below gives signoff's boundary areas and wiring capacitance from the same run, beside the kit cells that each cell replaces. The bounding box is the figure on which signoff judges the area rows (section 6.2).
+The table below gives signoff's boundary areas and wiring capacitance from the CI run of commit 4d5dc0d on 2026-12-19, which had the same layouts, beside the kit cells that each cell replaces. The bounding box is the figure on which signoff judges the area rows (section 6.2).
 
 | cell | area (um2) | bounding box (um2) | wiring (fF) | kit cells replaced | kit area (um2) |
 |---|---|---|---|---|---|
@@ -294,7 +297,7 @@ wt_tmux2i_1 is as large as sg13g2_mux2_1. Its rows leave 0.96 um between the NMO
 
 ### 10.3 Pin access run times
 
-The times below are those of `python3 -m whittle.pinaccess CELL` for each cell over 28 placements, in the same clone on the same day, with all eight cores and with the process held to two by `taskset -c 0,1`. wt_tgseg8i_1 has the most pins, and pin access on the four cells takes about 6.5 minutes on two cores, more than the 6 minutes the architecture's budget gives the whole pytest stage there.
+The times below are those of `python3 -m whittle.pinaccess CELL` for each cell over 28 placements, in the clean clone of commit 4d5dc0d on 2026-12-19, with all eight cores and with the process held to two by `taskset -c 0,1`. wt_tgseg8i_1 has the most pins, and pin access on the four cells takes about 6.5 minutes on two cores, more than the 6 minutes the architecture's budget gives the whole pytest stage there.
 
 | cell | eight cores (s) | two cores (s) |
 |---|---|---|
@@ -305,7 +308,7 @@ The times below are those of `python3 -m whittle.pinaccess CELL` for each cell o
 
 ### 10.4 Drive
 
-`make drive` in the same clone gave the figures below at tt. Both lie within 20% of sg13g2_inv_1, so wt_tmux2i_1 is drive 1.
+`make drive` in the clean clone of commit 4d5dc0d on 2026-12-19 gave the figures below at tt. Both lie within 20% of sg13g2_inv_1, so wt_tmux2i_1 is drive 1.
 
 | network | wt_tmux2i_1 (ohm) | sg13g2_inv_1 (ohm) | ratio |
 |---|---|---|---|
@@ -315,3 +318,44 @@ The times below are those of `python3 -m whittle.pinaccess CELL` for each cell o
 ### 10.5 Review cases
 
 The decks in tests/cases/review/ simulate two cases of the second plan review on the extracted wt_tgmux2_1 and sg13g2_inv_1 at tt. `bash tests/cases/review/run.sh` runs them after `signoff extract signoff/whittle.toml wt_tgmux2_1 sg13g2_inv_1`, and doc/design_review.rst gives their figures and the rules they set for the characteriser.
+
+### 10.6 Characterisation
+
+The figures below come from commit 0966690 on 2026-12-20. The times are those of `python3 -m whittle.characterise --workers 2` under `taskset -c 0,1` on a clean clone, and of the library stage of the CI run of section 10.1 on eight cores. wt_tgseg8i_1 runs about 760 transients and a DC sweep of 2048 states in each corner's single ngspice process, so it sets the time on any number of cores. On two cores the whole run misses the 4 minutes that its issue set, and signoff/pending lists the miss (whittle-tree:characterise:time).
+
+| run | wt_tgseg8i_1, tt and ss (s) | all four cells at both corners (s) |
+|---|---|---|
+| two cores | 236, 232 | 286 |
+| eight cores | 202, 199 | 202 |
+
+`taskset -c 0,1 make lib` on a clean clone of commit f99e955, where wt_tgseg8i_1 still ran with gear integration, took 289 s on the same day.
+
+signoff's arcs check in that CI run passed all 425 items, among them 24 at the sharpest bends of the tables. Its closest item came to 0.80 of its tolerance, the fall delay of S0_N to Y of wt_tgseg8i_1 at ss with 0.6408 ns and 39 fF. There the table gives 663.7 ps, the delay of the slowest routing, while signoff's sample of side states gave 596.1 to 638.1 ps. The four routings of that arc differ by 10% in delay, and their output slews by up to 17%.
+
+The select-arc margin of wt_tgmux2_1, written in the Liberty, is 58.3 ps at tt and 79.9 ps at ss. The input capacitances of the Liberty are listed below, in fF.
+
+| cell | pins | tt | ss |
+|---|---|---|---|
+| wt_tgmux2_1 | A0, A1 | 6.93, 7.51 | 7.21, 7.83 |
+| wt_tgmux2_1 | S, S_N | 3.78, 3.72 | 3.67, 3.60 |
+| wt_tmux2i_1 | A0, A1 | 7.82, 7.64 | 7.59, 7.41 |
+| wt_tmux2i_1 | S, S_N | 5.63, 5.62 | 5.38, 5.37 |
+| wt_tgseg8i_1 | A0 to A7 | 19.92 to 24.86 | 19.99 to 24.92 |
+| wt_tgseg8i_1 | S0, S0_N | 11.41, 11.45 | 11.10, 11.14 |
+| wt_tgseg8i_1 | S1, S1_N | 6.64, 6.38 | 6.46, 6.20 |
+| wt_tgseg8i_1 | S2, S2_N | 5.64, 5.63 | 5.40, 5.39 |
+| wt_selbuf_4 | A | 12.14 | 11.66 |
+
+The data pins of wt_tgseg8i_1 charge their first-level node, the second-level node and the tri-state gates through two TGs, and A0 to A7 fall from 24.9 to 19.9 fF along the cell. The delays of the main arcs at 0.0966 ns and 0.0234 pF, the point of the Verilog specify delays, are listed below in ps.
+
+| cell | arc | tt rise, fall | ss rise, fall |
+|---|---|---|---|
+| wt_tgmux2_1 | A0 to Y | 77, 76 | 106, 103 |
+| wt_tgmux2_1 | S to Y, when !A0&A1 | 101, 93 | 135, 126 |
+| wt_tmux2i_1 | A0 to Y | 141, 110 | 205, 159 |
+| wt_tmux2i_1 | S to Y, when A0&!A1 | 140, 113 | 206, 167 |
+| wt_tgseg8i_1 | A0 to Y | 226, 231 | 347, 358 |
+| wt_tgseg8i_1 | S0 to Y, positive sense | 242, 254 | 369, 387 |
+| wt_tgseg8i_1 | S2 to Y, positive sense | 144, 119 | 214, 177 |
+| wt_selbuf_4 | A to S_N | 70, 66 | 90, 84 |
+| wt_selbuf_4 | A to S | 81, 82 | 112, 114 |
