@@ -17,10 +17,12 @@ LAYOUT    := $(wildcard layout/*.rb)
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all cells lef extract lib verilog views pinaccess drive block study doc tree64-full check test signoff clean
+.PHONY: all library cells lef extract lib verilog views pinaccess drive block timing crosscheck netsim study doc tree64-full check test signoff clean
 .SECONDEXPANSION:
 
-all: cells lef lib verilog
+all: library block
+
+library: cells lef lib verilog
 
 # ---------------------------------------------------------------------------
 # Layout and LEF
@@ -82,10 +84,52 @@ drive: $(DRIVEN:%=build/gds/%.gds)
 	$(PYTHON) -m whittle.drive $(DRIVEN)
 
 # ---------------------------------------------------------------------------
+# Routed block
+# ---------------------------------------------------------------------------
+
+BLOCK       := build/block
+BLOCK_FLOW  := $(BLOCK)/mux64/results/ihp-sg13g2/mux64/base
+BLOCK_VIEWS := $(BLOCK)/mux64.odb $(BLOCK)/mux64.gds $(BLOCK)/mux64.v $(BLOCK)/mux64.spef $(BLOCK)/mux64.sdc
+CORES       ?= $(shell nproc)
+
+block: $(BLOCK_VIEWS)
+
+# The flow runs in a folder of its own and starts afresh, because it does
+# not notice a changed library view
+$(BLOCK_VIEWS) &: $(wildcard block/mux64/*) $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) lib/whittle_tt_1p20V_25C.lib lib/whittle_ss_1p08V_125C.lib
+	rm -rf $(BLOCK)/mux64
+	mkdir -p $(BLOCK)/mux64
+	cd $(BLOCK)/mux64 && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/block/mux64/config.mk WORK_HOME=$(CURDIR)/$(BLOCK)/mux64 \
+		NUM_CORES=$(CORES) > flow.log 2>&1 || { tail -40 flow.log; exit 1; }
+	cp $(BLOCK_FLOW)/6_final.odb $(BLOCK)/mux64.odb
+	cp $(BLOCK_FLOW)/6_final.gds $(BLOCK)/mux64.gds
+	cp $(BLOCK_FLOW)/6_final.v $(BLOCK)/mux64.v
+	cp $(BLOCK_FLOW)/6_final.spef $(BLOCK)/mux64.spef
+	cp $(BLOCK_FLOW)/6_final.sdc $(BLOCK)/mux64.sdc
+
+# OpenSTA at every locked corner, with the select-arc margin of each
+# library cell that carries one
+timing: block
+	$(PYTHON) -m whittle.timing
+
+# OpenSTA against ngspice on the s1 path of the block, a report that fails
+# only when it cannot be made
+crosscheck: block $(SPICE) build/extracted/sg13g2_dfrbpq_1.spice
+	$(PYTHON) -m whittle.crosscheck
+
+build/extracted/sg13g2_dfrbpq_1.spice:
+	signoff extract signoff/whittle.toml sg13g2_dfrbpq_1
+
+# Routed netlist with the library's X-driving models, in Icarus Verilog
+netsim: block
+	$(PYTHON) -m whittle.netsim
+
+# ---------------------------------------------------------------------------
 # Parts of the first release not built yet
 # ---------------------------------------------------------------------------
 
-block study doc tree64-full:
+study doc tree64-full:
 	@echo "make $@: not built yet, see the whittle-tree rows of signoff/pending" >&2
 	@exit 1
 
@@ -98,10 +142,12 @@ $(VENV)/bin/pytest: tests/requirements.txt
 	$(VENV)/bin/python -m pip install --quiet -r tests/requirements.txt
 	touch $@
 
-# Both stages run, and either failing fails the check
+# Every stage runs, and any failing fails the check
 check: all
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory timing || status=1; \
+	$(MAKE) --no-print-directory crosscheck || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 

@@ -70,8 +70,9 @@ under the key given.
        fails an unused cell.
      - medium
      - Each row cell joins block/mux64 in the change that adds it.
-     - signoff routed on every landing. Not built yet, the block is pending as
-       ``whittle:routed``.
+     - signoff routed in every CI run, on block/mux64 built from source, and
+       ``tests/test_block.py``, which fails when a row cell of the sign-off
+       configuration has no instance in the block's Verilog.
    * - R7
      - A swapped pulse sign makes a node look immune to upset.
      - medium
@@ -116,8 +117,12 @@ the cases, and section 2.2 the runs.
      - Holds, see section 2.2. The Liberty gives the pass output of
        wt_tgmux2_1 a max_capacitance of 0.0234 pF, each data pin the
        capacitance it shows with its gate on, and the cell the select-arc
-       margin with sg13g2_inv_1 driving its data pins. The block's STA is not
-       built yet, ``whittle-tree:case:driver-load``.
+       margin with sg13g2_inv_1 driving its data pins. ``python3 -m
+       whittle.timing`` adds the margin to the max delay of S to Y and S_N to
+       Y of each wt_tgmux2_1 in block/mux64 at tt and ss, and
+       ``tests/test_timing.py`` holds the added delay to the Liberty's margin.
+       The select arcs of wt_tgseg8i_1 carry no margin, see
+       ``whittle-tree:case:seg8-driver-load``.
    * - 2
      - Without arcs from S_N, STA cannot see a complement that arrives late or
        early, and a late S_N leaves both TGs on.
@@ -135,8 +140,10 @@ the cases, and section 2.2 the runs.
        with these models.
      - The models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1 drive X
        while any pair is not complementary, tested in
-       ``tests/test_views.py``. The block simulation is not built yet,
-       ``whittle-tree:case:block-select-pairs``.
+       ``tests/test_views.py``. ``python3 -m whittle.netsim`` simulates the
+       routed netlist of block/mux64 with these models and the kit's, and
+       probes every select pair at every check. ``tests/test_netsim.py``
+       holds that a tied, swapped or exchanged pair fails.
 
 2.2 Runs
 ~~~~~~~~

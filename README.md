@@ -68,7 +68,7 @@ The select buffer's pins are listed below. Each stage is four times the width of
 
 ## 2. Getting started
 
-Two commands do all set-up on a fresh machine of this project's kind. `make` builds the library, its GDS, LEF, extracted netlists, Liberty and Verilog, and `make check` builds it, installs the test packages into build/venv, runs the tests and runs the sign-off.
+Two commands do all set-up on a fresh machine of this project's kind. `make` builds the library, its GDS, LEF, extracted netlists, Liberty and Verilog, and routes the test block of section 7.2. `make check` builds the same, installs the test packages into build/venv, runs the tests and runs the sign-off.
 
 ```
 make
@@ -82,10 +82,12 @@ The tools below must be on the machine. They are not installed by the project, e
 | KLayout 0.30 with Ruby and Python | drawing the cells from the kit's SG13_dev PCells |
 | Magic 8.3 | LEF abstracts |
 | ihp-sg13g2 under PDK_ROOT (default /opt/pdk) | PCells, models, rule decks |
-| Icarus Verilog | tests of the functional models |
+| Icarus Verilog | tests of the functional models and the simulation of the routed block's netlist |
 | ngspice 45 | the characteriser and the drive check |
 | Python 3.11 with venv and pip | the whittle package and pytest |
-| OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow) | the pin access test, on the platform ihp-sg13g2 |
+| OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow) | the pin access test and the routed block, on the platform ihp-sg13g2 |
+| Yosys | the flow's synthesis, and reading the block's netlists in the instance check |
+| OpenSTA (sta) | the block's timing at each corner and the timing cross-check |
 | GNU make, patch | the build and signoff's faults |
 | signoff | the project's sign-off and the extracted netlists, see section 3 |
 
@@ -194,7 +196,7 @@ The other figures come from the same session.
 | max_capacitance | 0.3 pF on driven outputs, 0.0234 pF on the pass output of wt_tgmux2_1 |
 | select-arc margin | the greatest increase of a select arc's delay with sg13g2_inv_1 driving the data pins, cells with a pass output only |
 
-A TG data pin's capacitance is therefore taken with its gate on, and takes in the cell's output node and the other gate's diffusion. It does not take in the load beyond the output, because signoff holds every input capacitance within a factor of 1.35 of its own charge over swing with 1 fF on the output. The output of wt_tgmux2_1 carries a max_capacitance of 0.0234 pF, because the tables assume an ideal source behind the TG and the delay that a real driver adds grows with the load (doc/design_review.rst, case 1). For the same reason the characteriser measures a select-arc margin for each cell with a pass output. It runs each select arc again at 0.3294 ns and 0.0234 pF with an extracted sg13g2_inv_1 driving each data pin, and writes the greatest difference from the table as a comment at the head of the cell in the Liberty. A block's STA adds it to the select arcs of those cells, which block/mux64 is to do.
+A TG data pin's capacitance is therefore taken with its gate on, and takes in the cell's output node and the other gate's diffusion. It does not take in the load beyond the output, because signoff holds every input capacitance within a factor of 1.35 of its own charge over swing with 1 fF on the output. The output of wt_tgmux2_1 carries a max_capacitance of 0.0234 pF, because the tables assume an ideal source behind the TG and the delay that a real driver adds grows with the load (doc/design_review.rst, case 1). For the same reason the characteriser measures a select-arc margin for each cell with a pass output. It runs each select arc again at 0.3294 ns and 0.0234 pF with an extracted sg13g2_inv_1 driving each data pin, and writes the greatest difference from the table as a comment at the head of the cell in the Liberty. The block's timing adds it to the select arcs of those cells (section 7.3).
 
 The command exits 2 and writes no Liberty when a netlist is missing or does not read, when its ports do not fit the cell's entry, when ngspice is missing, reports an error or fails a measurement, when an output line does not parse, or when an output is more than 2% of VDD from its rail at the end of an edge's window.
 
@@ -240,6 +242,127 @@ The ihp-sg13g2 platform of OpenROAD-flow-scripts takes extra cells through the v
 
 `pin_access` names every pin without an access point and stops. The test records those pins, takes them off their nets and runs it again, so it names every failing pin in one OpenROAD run per cell, with at most one `pin_access` run more than the placed signal pins. OpenROAD runs with as many threads as the process may use, because `pin_access` works through the unique placements in parallel. A pin without a preferred access point after the last run fails as well. A failure names the cell, pin, site offset, orientation and row. A missing tool, LEF or platform file, a LEF that does not read, and an OpenROAD run that ends without its result all fail the test.
 
+### 7.2 Routed block mux64
+
+block/mux64 is an OpenROAD-flow-scripts design on the ihp-sg13g2 platform that places and routes every row cell of the library beside kit cells in the same rows. `make block` builds it from source into build/block/mux64/ and copies the routed database, GDS, netlist, SPEF and SDC to build/block/mux64.odb, .gds, .v, .spef and .sdc. `make` builds it after the library, and CI builds it on every run.
+
+The block holds a 64:1 mixed tree and a 4:1 tree, with registers on every input and output. Its ports are listed below.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | clock of all registers |
+| rst_n | input | asynchronous reset, active low |
+| d[63:0] | input | data of the 64:1 tree |
+| s1 to s6 | input | selects of the 64:1 tree, s1 at the data side |
+| e[3:0] | input | data of the 4:1 tree |
+| t1, t2 | input | selects of the 4:1 tree, t1 at the data side |
+| y | output | d[{s6,s5,s4,s3,s2,s1}], one clock after the inputs are registered |
+| z | output | !e[{t2,t1}], one clock after the inputs are registered |
+
+The library instances are listed below. Each select net of the 64:1 tree is driven by its own wt_selbuf_4, and s1 fans out to the first select pair of all eight first-group segments.
+
+| instances | cell | role |
+|---|---|---|
+| segment0 to segment7 | wt_tgseg8i_1 | first group of k = 3, two TG levels and a tri-state level each, selects s1 to s3 |
+| segment8 | wt_tgseg8i_1 | second group, selects s4 to s6 |
+| buffer_s1 to buffer_s6 | wt_selbuf_4 | select pairs sel[i], sel_n[i] of the 64:1 tree |
+| pass0, pass1 | wt_tgmux2_1 | TG level of the 4:1, select t1 |
+| close | wt_tmux2i_1 | tri-state level of the 4:1, select t2 |
+| buffer_t1, buffer_t2 | wt_selbuf_4 | select pairs of the 4:1 |
+
+Synthesis maps the registers to sg13g2_dfrbpq_1, and the flow adds its port buffers and clock tree. The settings of block/mux64/config.mk that differ from the platform's defaults are given below.
+
+| setting | value | reason |
+|---|---|---|
+| DIE_AREA, CORE_AREA | 160 um square, core 120 um square | the platform's power grid needs a core of 100 um or more |
+| DONT_USE_CELLS | the four library cells, added to the platform's list | synthesis and repair never pick a library cell |
+| PRE_FLOORPLAN_TCL | block/mux64/hold.tcl | library instances and their signal nets do-not-touch |
+| PRE_PDN_TCL | block/mux64/release.tcl | lifts the hold on the instances while the power grid connects them |
+| POST_PDN_TCL | block/mux64/hold.tcl | sets the hold again |
+| FILL_CELLS | sg13g2_fill_1, _2, _4 and _8 | the kit's decap cells break rule M1.b |
+| OR_SEED | 1 | the flow's one seed, fixed |
+
+The hold is set before floorplan, because floorplan already repairs timing. The flow's global_connect skips do-not-touch instances and would leave their VDD and VSS open, so the hold is lifted for the power grid step alone.
+
+signoff/whittle.toml's [routed] entry names build/block/mux64.odb and build/block/mux64.gds, and signoff's routed check runs the kit's DRC and LVS on the block and checks that it uses every row cell as now drawn. The flow's own `make lvs` is not used.
+
+`python3 -m whittle.block --routed build/block/mux64.v` makes two checks of the project's own, and pytest runs both in tests/test_block.py. The first reads block/mux64/mux64.v in Yosys, with the library's Liberty as black boxes, and fails when a row cell of signoff/whittle.toml has no instance, so a cell cannot join the library without joining the block. The second reads the source and the routed netlist and fails when a library instance is missing, added or of another master, or when one of its pins sits on another net or on a net with another number of pins. It is tested on copies of the routed netlist with a buffer inserted on one segment's select, a library cell swapped, an instance removed and a load added to a select net, and on a missing and a garbled netlist.
+
+### 7.3 Block timing
+
+The flow times the block at the typical corner only, so `make timing` times it at every locked corner with OpenSTA. `python3 -m whittle.timing` runs `sta` once for each corner on build/block/mux64.v, mux64.spef and mux64.sdc with propagated clocks. It reads the kit's stdcell Liberty of the corner under PDK_ROOT, sg13g2_stdcell_typ_1p20V_25C.lib at tt and sg13g2_stdcell_slow_1p08V_125C.lib at ss, and the library's Liberty of the same corner.
+
+The command reads the select-arc margin of section 5.1 from that corner's Liberty and adds it to the max delay of every arc from a select pin to the pass output, on both edges, in every instance of the cell. A select pin is any input PIN whose complement PIN_N is also an input, so in wt_tgmux2_1 these are the arcs from S and S_N to Y. The min delay keeps the table value, because the margin is the greatest delay that a real driver adds and the hold check needs the least. OpenSTA's set_assigned_delay gives one value to all arcs between two pins and has no incremental form, so whittle/timing.tcl reads the computed delay of each arc and writes it back with the margin added. It does so through sta::set_arc_delay, the procedure that set_assigned_delay itself calls, which the OpenSTA manual does not list, and a release without it stops the run. A library cell with an output limited below 0.3 pF and no margin line also stops the run.
+
+The command prints the figures below for each corner.
+
+| figure | taken from |
+|---|---|
+| setup and hold slack | the worst endpoint over all path groups |
+| recovery and removal slack | the same, at the reset pins of the registers |
+| limit violations | every pin over the max_capacitance, max_slew or max_fanout of its Liberty |
+| pass output load | the load of each wt_tgmux2_1 Y against its 0.0234 pF |
+| margin | its value and the number of arcs it went on |
+
+It exits 0 when every slack is zero or more and no limit is broken, and 1 otherwise. It exits 2 when the run cannot be made. That covers a missing sta, netlist, SPEF, SDC or Liberty, a margin line that does not read, an OpenSTA error or warning, a report line that does not parse and a missing report section. It also exits 2 when a driver with a connected pin has no parasitics in the SPEF, or when the margin does not reach every select pin of every instance.
+
+The SPEF is the one that the flow extracts with OpenRCX, and the platform holds a single rule file for it, IHP_rcx_patterns.rules. The ss run therefore times typical wiring, while the specification gives worst-case resistance and capacitance at ss. The command's output says so, and signoff/pending lists it.
+
+tests/test_timing.py tests the margin reader on a present, an absent and a garbled line, and the pass-output rule at 0.3 pF and just below it. It tests the report reader on garbled lines and missing sections, and the worst-slack pick with unequal slacks in both orders. It also tests a slack of zero and one 1 fs below it, a max_capacitance and a max_fanout just past their limits, and a missing netlist, SPEF, SDC, Liberty and sta. It runs OpenSTA on the routed block with the limit of wt_tgmux2_1's Y set 2 aF below and above pass0's load, and only the first fails. One figure is held to a second run. OpenSTA times the worst paths through pass0's S and S_N with Y rising and with Y falling, with the margin and without it. The max arrival must move by the Liberty's margin within 0.5 ps and the min arrival must not move, so a margin applied twice, to the min delay or to other arcs fails.
+
+### 7.4 Timing cross-check
+
+`make crosscheck` runs `python3 -m whittle.crosscheck`, which compares OpenSTA's delay through the mixed tree of block/mux64 with an ngspice run of the same path at the typical corner. The path starts at A of buffer_s1 and runs through sel[1] or sel_n[1], one of segment0 to segment7 and segment8 to the D pin of the y register. The comparison is a report and not a gate, and section 10.8 gives its figures.
+
+OpenSTA reads the kit's typical Liberty, sg13g2_stdcell_typ_1p20V_25C.lib under PDK_ROOT, and lib/whittle_tt_1p20V_25C.lib, with build/block/mux64.v, mux64.spef and mux64.sdc. For each edge at D it takes the worst path through A, and its delay is the arrival at D less the arrival at A. A is found as the input of the driver of sel[1] and D as the one load of tree_y, because synthesis names the registers.
+
+The ngspice deck holds the netlists of build/extracted/, connected as in the routed netlist. Its parts are listed below.
+
+| part | in the deck |
+|---|---|
+| buffer_s1 | wt_selbuf_4, A driven by an ideal ramp |
+| segment0 to segment7 | wt_tgseg8i_1, all on sel[1] and sel_n[1] |
+| segment8 | wt_tgseg8i_1 |
+| y register | sg13g2_dfrbpq_1, clock held low and reset high, so that D carries the load of its open master latch |
+| sel[1], sel_n[1], tree_y and the mid_n net of each path | the SPEF's RC network, each coupling capacitor to ground as OpenSTA takes it |
+| data and held selects | ideal sources |
+
+The ramp on A lasts STA's slew at A for that edge divided by 0.6, because the Liberty gives slew from 20% to 80% (section 5.1). s2 and s3 are held low, so S0 of the routed segment chooses between its A0 and A1, and s4 to s6 route that segment to segment8. Both edges of A run with both data patterns that make Y toggle, one change every 2.5 ns in a single transient with steps of at most 5 ps, in one ngspice process with one thread. The ngspice delay of an edge at D is the worst 50% delay from A to D through the segment of STA's path.
+
+The command prints one table and exits 0. It exits 2 when it cannot run, for a missing file or tool, any message from OpenSTA, an ngspice error, a missing 50% crossing, a D that does not move from one rail to the other within 2% of VDD, a line of the SPEF, of OpenSTA's records or of the waveforms that it does not read, or a path net whose wire capacitance in OpenSTA is more than 0.5% from the SPEF's total. `make crosscheck` also extracts sg13g2_dfrbpq_1 with `signoff extract`, and `make check` runs it after the block timing.
+
+tests/test_crosscheck.py runs the command on a case in tests/cases/crosscheck/ with one segment on the select pair, and on the same case with a segment whose output is held high, which must fail without a table. It tests the pick of the worst delay over select edges and patterns with unequal delays in both orders, the edge at D of each select edge and pattern, a D that does not toggle, missing and early crossings, missing and garbled SPEF, records, waveforms and Liberty thresholds, missing netlists and tools, and an ngspice error. One figure is held to a hand sum. sel[1] of the case carries 20 fF in its SPEF and S0 of one wt_tgseg8i_1 11.41 fF (section 10.6), 31.41 fF together. OpenSTA must give the sum within 1%, and ngspice's charge over swing on sel[1] must lie between 0.75 and 1.25 times it, which a lost pin or a SPEF read in the wrong unit falls outside.
+
+### 7.5 Simulation of the routed netlist
+
+`make netsim` runs `python3 -m whittle.netsim`, which simulates the routed netlist build/block/mux64.v in Icarus Verilog with the library's models cells/CELL/CELL.v and the kit's Verilog models, and pytest runs it too. It writes its testbench to build/netsim/. The library's models drive Y to X while a select pair is not complementary (section 5.2), so a netlist that ties S_N to S, swaps two select nets or exchanges the nets of one pair cannot pass, as case 3 of the second review requires (doc/design_review.rst, section 2).
+
+The testbench holds the block in reset for two cycles, then drives 512 vectors in a fixed order from a fixed seed, one a cycle, changing the inputs at the falling edge of clk. For every value of {s6..s1} and {t2,t1} the vectors hold a one-hot and a one-cold word of d and e, so that no other index can give the expected output, and 384 further vectors are random. At each falling edge, before the inputs change, it checks the items below.
+
+| item | holds when |
+|---|---|
+| y | it equals d[{s6..s1}] of the vector driven two cycles earlier, or 0 under reset |
+| z | it equals !e[{t2,t1}] of the vector driven two cycles earlier, or 0 under reset |
+| sel[i] and sel_n[i], tsel[i] and tsel_n[i] | the two are complementary |
+| each select pin pair of each library instance | the two are complementary |
+| library outputs | their last change after the rising edge comes before the falling edge |
+
+A result appears two cycles after its vector, one for the input register and one for the output register. An X or Z fails as a wrong level does. The simulation runs with specify paths and typical delays (`iverilog -gspecify -Ttyp`), because the library's models carry their delays only in their specify blocks, and it takes the clock period from build/block/mux64.sdc. The kit's models carry zero delays, so every path from register to register takes its time from the library cells it crosses. Icarus ignores the kit's timing checks and refuses its ifnone paths on edges. Those two messages from the kit's files are the only ones the compile may print.
+
+The command exits 0 when every check holds and 1 when one fails, naming the first failing cycle and the first failure of each output and pair. It exits 2 when it cannot run, for a missing netlist, SDC, model, iverilog or vvp, a compile error, or a simulation that ends without its summary line or prints a line it does not read. tests/test_netsim.py runs it on the routed netlist and on copies edited at test time, which give the results below.
+
+| copy of the routed netlist | result |
+|---|---|
+| unchanged | pass |
+| S0_N of segment3 on its S0 net | fails at every check on that pin pair, and y goes to X |
+| S0 and S1 nets of segment5 swapped | fails on two pin pairs, and y goes to X |
+| S and S_N of pass1, or S2 and S2_N of segment8, exchanged | fails on z or y, with every pair complementary |
+| both TG select pairs of segment6 exchanged | fails on y |
+| result expected one cycle early or late | fails on y and z |
+| missing, truncated or garbled netlist, missing model, kit, SDC, iverilog or vvp, early end, stray output line | cannot run |
+
+The settle time is held to a hand calculation. The longest library path after a clock edge runs from wt_selbuf_4 A to S through wt_tgseg8i_1 S0 to Y and segment8 A0 to Y. Its specify delays sum to at most 566 ps, and the test allows 450 to 567 ps. The block's source block/mux64/mux64.v passes through the same testbench with the same settle time. The simulation holds no kit cell delay, so it is no timing check, and the glitches of a few picoseconds while S and S_N switch are not looked at.
+
 ## 8. Repository
 
 The folders are laid out as below.
@@ -249,14 +372,15 @@ The folders are laid out as below.
 | cells/CELL/ | CELL.cdl, CELL.rb, CELL.lef, CELL.v |
 | lib/ | Liberty, one file per corner |
 | layout/ | Ruby row template and helpers, Magic Tcl for LEF |
-| whittle/ | Python package, now the layout and LEF build, the schematic writer, the ngspice session helpers, the characteriser, the Liberty and Verilog writers, the pin access test, and the drive and area checks |
+| whittle/ | Python package, now the layout and LEF build, the schematic writer, the ngspice session helpers, the characteriser, the Liberty and Verilog writers, the pin access test, the drive and area checks, and the routed block's instance check, timing, timing cross-check and netlist simulation |
+| block/mux64/ | OpenROAD-flow-scripts config.mk, Verilog, SDC and do-not-touch hooks of the routed block |
 | signoff/ | whittle.toml, whittle.limits.toml (locked), pending |
 | tests/ | pytest, tests/cases/ for own inputs, tests/faults/ for planted bugs |
 | doc/ | design_review.rst |
 
 ## 9. Tests and faults
 
-`make check` runs pytest on tests/ and then `signoff run signoff/whittle.toml`. pytest covers the layout build on good and bad input with the pin rules of section 4.1, the pin directions read from the schematics, the schematic writer against the committed schematics, the views of each cell, the select-pair behaviour of the functional models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1, the drive and area checks of section 6, wt_tgmux2_1 and wt_tmux2i_1 drawn at twice the standard width and passing signoff's drc and lvs and `signoff extract` from a configuration under build/twice/, with wt_tmux2i_1 at four times as a listed miss, and the pin access test of section 7.1 on every library cell and on the cases in tests/cases/pinaccess/. There, case_strap has a pin hemmed in by two straps at minimum spacing and must fail in all 28 placements, and case_pad, the same cell with that pin widened to a pad, must pass. tests/test_characterise.py tests the characteriser's functions, arcs and when terms, its pick of the slowest side state with unequal delays in both orders, its settling limit just inside and just past 2%, its energy and charge arithmetic, its picks of pin capacitance and select-arc margin with unequal values in both orders, and its failures on missing and garbled netlists, a missing ngspice, an ngspice error, a failed measurement and unparsed output lines, none of which writes a Liberty. It runs a two by two grid on an inverter from netlist to Liberty, and holds three figures of the committed Liberty to hand calculations, as the table below gives. tests/test_verilog.py tests the Liberty writer and reader, the table lookup at and between grid points and just outside them, and the models.
+`make check` runs pytest on tests/, then the block timing of section 7.3, the timing cross-check of section 7.4 and `signoff run signoff/whittle.toml`. Every stage runs, and any failing fails the check. pytest covers the layout build on good and bad input with the pin rules of section 4.1, the pin directions read from the schematics, the schematic writer against the committed schematics, the views of each cell, the select-pair behaviour of the functional models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1, the drive and area checks of section 6, wt_tgmux2_1 and wt_tmux2i_1 drawn at twice the standard width and passing signoff's drc and lvs and `signoff extract` from a configuration under build/twice/, with wt_tmux2i_1 at four times as a listed miss, and the pin access test of section 7.1 on every library cell and on the cases in tests/cases/pinaccess/. There, case_strap has a pin hemmed in by two straps at minimum spacing and must fail in all 28 placements, and case_pad, the same cell with that pin widened to a pad, must pass. tests/test_block.py, tests/test_timing.py, tests/test_crosscheck.py and tests/test_netsim.py test the checks of the routed block in sections 7.2 to 7.5. tests/test_characterise.py tests the characteriser's functions, arcs and when terms, its pick of the slowest side state with unequal delays in both orders, its settling limit just inside and just past 2%, its energy and charge arithmetic, its picks of pin capacitance and select-arc margin with unequal values in both orders, and its failures on missing and garbled netlists, a missing ngspice, an ngspice error, a failed measurement and unparsed output lines, none of which writes a Liberty. It runs a two by two grid on an inverter from netlist to Liberty, and holds three figures of the committed Liberty to hand calculations, as the table below gives. tests/test_verilog.py tests the Liberty writer and reader, the table lookup at and between grid points and just outside them, and the models.
 
 | figure | hand calculation | allowed |
 |---|---|---|
