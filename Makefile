@@ -111,12 +111,16 @@ $(BLOCK_VIEWS) &: $(wildcard block/mux64/*) $(GDS) $(foreach cell,$(CELLS),cells
 # OpenSTA at every locked corner, with the select-arc margin of each
 # library cell that carries one
 timing: block
-	$(PYTHON) -m whittle.timing
+	@start=$$(date +%s); \
+	$(PYTHON) -m whittle.timing; status=$$?; \
+	echo "stage timing: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # OpenSTA against ngspice on the s1 path of the block, a report that fails
 # only when it cannot be made
 crosscheck: block $(SPICE) build/extracted/sg13g2_dfrbpq_1.spice
-	$(PYTHON) -m whittle.crosscheck
+	@start=$$(date +%s); \
+	$(PYTHON) -m whittle.crosscheck; status=$$?; \
+	echo "stage crosscheck: $$(( $$(date +%s) - start )) s"; exit $$status
 
 build/extracted/sg13g2_dfrbpq_1.spice:
 	signoff extract signoff/whittle.toml sg13g2_dfrbpq_1

@@ -34,6 +34,11 @@ export DONT_USE_CELLS += $(CELLS)
 export DIE_AREA  = 0 0 160 160
 export CORE_AREA = 20 20 140 140
 
+# Cells spread over the core at 0.40, near the least density the placer
+# accepts, because pin access in global routing then took 126 s on two
+# cores against 157 s at the platform's 0.65
+export PLACE_DENSITY = 0.40
+
 # Buffers every 20 um along the clock tree, because without them the root
 # buffer drove 16 branches against the kit's default_max_fanout of 8
 export CTS_BUF_DISTANCE = 20

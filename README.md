@@ -276,6 +276,8 @@ Synthesis maps the registers to sg13g2_dfrbpq_1, and the flow adds its port buff
 |---|---|---|
 | DIE_AREA, CORE_AREA | 160 um square, core 120 um square | the platform's power grid needs a core of 100 um or more |
 | DONT_USE_CELLS | the four library cells, added to the platform's list | synthesis and repair never pick a library cell |
+| PLACE_DENSITY | 0.40 | pin access takes less time than at the platform's 0.65 (section 10.7) |
+| CTS_BUF_DISTANCE | 20 um | keeps the clock root within the kit's default_max_fanout of 8 |
 | PRE_FLOORPLAN_TCL | block/mux64/hold.tcl | library instances and their signal nets do-not-touch |
 | PRE_PDN_TCL | block/mux64/release.tcl | lifts the hold on the instances while the power grid connects them |
 | POST_PDN_TCL | block/mux64/hold.tcl | sets the hold again |
