@@ -4,14 +4,14 @@ whittle-tree is a standard-cell library for IHP SG13G2 built for wide multiplexe
 
 ## 1. Cells
 
-The first release holds the cells below. The four central cells come first, and the others start once those are signed off and routed in a block. Characterised cells have Liberty at the tt and ss corners and Verilog with specify delays (section 5). The status column says what is built in this tree, and signoff/pending lists everything that is not.
+The first release holds the cells below. The four central cells come first. They are signed off and routed in block/mux64 (section 7.2), so the others may now start, and each joins the block in the change that adds it. Characterised cells have Liberty at the tt and ss corners and Verilog with specify delays (section 5). The status column says what is built in this tree, and signoff/pending lists everything that is not.
 
 | cell | function | select pins | output | status |
 |---|---|---|---|---|
-| wt_tgmux2_1 | Y = S ? A1 : A0, bare TG pair | S, S_N | pass | drawn, signed off for layout, pin access tested, characterised |
-| wt_tmux2i_1 | Y = !(S ? A1 : A0), two tri-state inverters | S, S_N | driven | drawn, signed off for layout, pin access tested, drive checked, characterised |
-| wt_tgseg8i_1 | Y = !A[{S2,S1,S0}], 8:1 segment, two TG levels closed by a tri-state level | S0..S2 and _N | driven | drawn, signed off for layout, pin access tested, characterised |
-| wt_selbuf_4 | S_N = !A from the first inverter, S = A from the second | | driven | drawn, signed off for layout, pin access tested, characterised |
+| wt_tgmux2_1 | Y = S ? A1 : A0, bare TG pair | S, S_N | pass | drawn, signed off for layout, pin access tested, characterised, routed in block/mux64 |
+| wt_tmux2i_1 | Y = !(S ? A1 : A0), two tri-state inverters | S, S_N | driven | drawn, signed off for layout, pin access tested, drive checked, characterised, routed in block/mux64 |
+| wt_tgseg8i_1 | Y = !A[{S2,S1,S0}], 8:1 segment, two TG levels closed by a tri-state level | S0..S2 and _N | driven | drawn, signed off for layout, pin access tested, characterised, routed in block/mux64 |
+| wt_selbuf_4 | S_N = !A from the first inverter, S = A from the second | | driven | drawn, signed off for layout, pin access tested, characterised, routed in block/mux64 |
 | wt_tgmux2i_1, wt_tmux2i_2, wt_tmux2i_4, wt_tgseg4i_1, wt_tinv_1 | see the architecture | | | not drawn |
 
 Selects arrive as complementary pairs from a shared wt_selbuf_4. Every pair is legal only as exact complements, and the functional models drive Y to X when a pair is not complementary, because both TGs of a pair then conduct and short A0 to A1.
@@ -398,15 +398,18 @@ signoff plants two faults in a copy of the project. tests/faults/tg_drop_pmos.pa
 
 ### 10.1 CI stage times
 
-The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit 0966690 on 2026-12-20, on an eight-core machine. The library stage now extracts and characterises the cells, and the check stage holds pytest and signoff, where pytest runs the pin access test on the four cells and its cases and signoff runs the arcs check. pytest passed 239 tests with one expected failure, the listed miss of section 4.
+The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit a9c1a1e on 2026-12-20, on an eight-core machine. The library stage extracts and characterises the cells, the block stage routes block/mux64, and the check stage holds pytest, the block timing, the timing cross-check and signoff. pytest passed 428 tests with one expected failure, the listed miss of section 4.
 
 | stage | time |
 |---|---|
-| install (apt, venv, pip) | 16 s |
-| library (GDS, LEF, extraction, Liberty and Verilog of four cells) | 227 s |
-| pytest | 266 s |
-| signoff run | 240 s |
-| check (pytest and signoff run) | 506 s |
+| install (apt, venv, pip) | 14 s |
+| library (GDS, LEF, extraction, Liberty and Verilog of four cells) | 206 s |
+| block (block/mux64 through OpenROAD-flow-scripts) | 177 s |
+| pytest | 340 s |
+| block timing | 2 s |
+| timing cross-check | 45 s |
+| signoff run | 254 s |
+| check (pytest, timing, cross-check and signoff run) | 642 s |
 
 ### 10.2 Cell areas and wiring
 
@@ -485,3 +488,51 @@ The data pins of wt_tgseg8i_1 charge their first-level node, the second-level no
 | wt_tgseg8i_1 | S2 to Y, positive sense | 144, 119 | 214, 177 |
 | wt_selbuf_4 | A to S_N | 70, 66 | 90, 84 |
 | wt_selbuf_4 | A to S | 81, 82 | 112, 114 |
+
+### 10.7 Routed block
+
+The figures below come from the CI run of section 10.1 on commit a9c1a1e, except the two-core times. Those come from `taskset -c 0,1 make block CORES=2` in the same clone after `rm -rf build/block`, which routed the same database, and from one earlier run of the flow with the same settings under `taskset -c 0,1` on the same day. The flow's OR_SEED is fixed, and the two-core run gave the CI run's database to the last digit of the flow's checksums.
+
+| figure | value |
+|---|---|
+| die, core | 160 by 160 um, 120 by 120 um |
+| instances before fill | 20 library cells, 78 sg13g2_dfrbpq_1, 91 port and repair buffers, 31 clock buffers, 2 clock load inverters |
+| utilisation of the core | 44%, 6104 um2 |
+| wire, vias | 8439 um, 1300 vias |
+| detailed-route violations at the end | 0 |
+| signoff routed | DRC without violation, LVS 3404 devices matched, all four row cells used as now drawn |
+| flow time, eight cores | 177 s |
+| flow time, two cores | 349 s and 362 s |
+
+On two cores pin access takes most of the flow's time. Global routing runs it before it routes and detailed routing runs it again, about 140 s each, and the flow's recursive make takes about 58 s between the steps. The architecture's budget gives the routed block 6 minutes on two cores and 3 on eight, and both figures lie at that line. signoff/pending lists the two-core time as a miss. Spreading the cells at PLACE_DENSITY 0.40 took pin access in global routing from 157 s to 126 s on two cores against the platform's 0.65, in single runs under `taskset -c 0,1` on the same day.
+
+The block timing of section 7.3 gave the slacks below in ns. No limit was broken at either corner, and the pass outputs of pass0 and pass1 loaded 9.08 and 8.71 fF at tt against 23.4 fF.
+
+| corner | setup | hold | recovery | removal | margin added |
+|---|---|---|---|---|---|
+| tt | 1.415 | 0.220 | 1.322 | 0.449 | 58.3 ps on 16 arcs |
+| ss | 0.991 | 0.052 | 0.973 | 0.439 | 79.9 ps on 16 arcs |
+
+The worst setup endpoint at tt is the output port y, and at ss the y register, at the end of the path from s_q[1] through buffer_s1, a first-group segment and segment8. Before CTS_BUF_DISTANCE was set, the clock root buffer drove 16 branches and the command failed on the kit's max_fanout of 8 at both corners.
+
+`python3 -m whittle.netsim` on the same database made 20,600 comparisons at 515 checks without a failure. The library outputs settled 0.550 ns after the rising edge at most, and the command took 0.6 s. `python3 -m whittle.block --routed build/block/mux64.v` found the 20 library instances and their 174 pins as in the source.
+
+### 10.8 Timing cross-check
+
+The cross-check of section 7.4 gave the figures below in the CI run of section 10.1 on commit a9c1a1e. Both worst paths run through segment4, and STA's slew at A of buffer_s1 was 69.4 ps rising and 54.3 ps falling. Delays are in ps, and the difference is STA less ngspice.
+
+| Y edge | STA | ngspice | difference | difference (%) |
+|---|---|---|---|---|
+| rise | 582.2 | 658.7 | -76.5 | -11.6 |
+| fall | 605.5 | 667.9 | -62.3 | -9.3 |
+
+STA lies below ngspice on both edges. A probe deck, run once on 2026-12-20 on an earlier routing of the same source without CTS_BUF_DISTANCE and not kept, wrote every node of the path. For the fall at D, where STA's path and ngspice's worst run both start with A rising, it split the delay as below, in ps.
+
+| stage | STA | ngspice |
+|---|---|---|
+| A to S of buffer_s1 | 129.6 | 221.9 |
+| S0 to Y of the first-group segment | 266.1 | 213.9 |
+| A0 to Y of segment8 | 198.5 | 218.6 |
+| wiring | 10.6 | 8.3 |
+
+The Liberty of wt_selbuf_4 takes A to S with 1 fF on S_N, while sel_n[1] carries about 120 fF in the block, so the second inverter sees a slow input and S arrives about 90 ps after STA's figure. S_N arrived at 94.6 ps against STA's 102.1 ps. sel_n[1] thus leads sel[1] at the segments, and the segment's S0 arc, taken with S0_N switching at the same instant, overstates the segment's delay by about 50 ps. On the rise at D ngspice's worst run starts with A falling, where S trailed S_N by 138 ps in the probe. signoff/pending lists the finding as whittle-tree:characterise:selbuf-pair-load. In the same probe, steps of at most 1 ps moved the ngspice delays by 0.1 ps or less, and with s2 and s3 high they were 24 and 20 ps shorter. The other two settings of s2 and s3 were not run, so the held routing is not a searched worst.
