@@ -17,7 +17,7 @@ LAYOUT    := $(wildcard layout/*.rb)
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all library cells lef extract lib verilog views pinaccess drive block timing crosscheck netsim study doc tree64-full check test signoff clean
+.PHONY: all library cells lef extract lib verilog views pinaccess drive block timing crosscheck netsim tree64-netlists tree64 tree64-full study doc check test signoff clean
 .SECONDEXPANSION:
 
 all: library block
@@ -130,10 +130,33 @@ netsim: block
 	$(PYTHON) -m whittle.netsim
 
 # ---------------------------------------------------------------------------
+# 64:1 reference bench
+# ---------------------------------------------------------------------------
+
+KIT_TREE := build/extracted/sg13g2_mux2_1.spice build/extracted/sg13g2_mux4_1.spice
+
+tree64-netlists: $(SPICE) $(KIT_TREE)
+
+$(KIT_TREE) &:
+	signoff extract signoff/whittle.toml sg13g2_mux2_1 sg13g2_mux4_1
+
+# Both benches at one corner outside signoff, on build/extracted
+CORNER ?= tt
+
+tree64: tree64-netlists
+	$(PYTHON) -m whittle.tree64 delay --corner $(CORNER)
+	$(PYTHON) -m whittle.tree64 energy --corner $(CORNER)
+
+# Energy of all five trees at both corners and the step checks, about four
+# CPU-hours, run at each review and before a release
+tree64-full: tree64-netlists
+	$(PYTHON) -m whittle.tree64 full --report doc/tree64.rst
+
+# ---------------------------------------------------------------------------
 # Parts of the first release not built yet
 # ---------------------------------------------------------------------------
 
-study doc tree64-full:
+study doc:
 	@echo "make $@: not built yet, see the whittle-tree rows of signoff/pending" >&2
 	@exit 1
 
@@ -155,7 +178,7 @@ check: all
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 
-test: $(VENV)/bin/pytest
+test: $(VENV)/bin/pytest tree64-netlists
 	@start=$$(date +%s); \
 	$(VENV)/bin/python -m pytest -q tests; status=$$?; \
 	echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
