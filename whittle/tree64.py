@@ -693,7 +693,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", help="corner outside signoff")
     parser.add_argument("--netlist", default=None, help="netlist of every tree cell (default: build/extracted)")
     parser.add_argument("--out", default="build/tree64", help="run folder outside signoff")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--vectors", type=int, default=VECTORS)
     parser.add_argument("--chunks", type=int, default=ENERGY_CHUNKS)
     parser.add_argument("--report", default="doc/tree64.rst")
