@@ -636,10 +636,7 @@ def report_text(results, seconds, jobs, chunks, vectors_count):
              f"patterns that make Y toggle, with S2 to S6 held low, at a maximum step of "
              f"{DELAY_STEP_NS * 1000:g} ps.",
              "",
-             *_table(["tree", *[f"{c} (ps)" for c in corners], *[f"mixed over tree, {c}" for c in corners]],
-                     [[name, *[f"{results[c, 'delay'][name] * 1e12:.1f}" for c in corners],
-                       *[f"{results[c, 'delay']['mixed'] / results[c, 'delay'][name]:.3f}" for c in corners]]
-                      for name in TREES]),
+             *_corner_table(results, corners, "delay", "ps", 1e12),
              "",
              "2. Energy",
              "---------",
@@ -649,10 +646,7 @@ def report_text(results, seconds, jobs, chunks, vectors_count):
              f"of seed {DATA_SEED}, each sequence run in {chunks} chunks at a maximum step of "
              f"{ENERGY_STEP_NS * 1000:g} ps.",
              "",
-             *_table(["tree", *[f"{c} (fJ)" for c in corners], *[f"mixed over tree, {c}" for c in corners]],
-                     [[name, *[f"{results[c, 'energy'][name] * 1e15:.1f}" for c in corners],
-                       *[f"{results[c, 'energy']['mixed'] / results[c, 'energy'][name]:.3f}" for c in corners]]
-                      for name in TREES]),
+             *_corner_table(results, corners, "energy", "fJ", 1e15),
              "",
              "3. Time step",
              "------------",
@@ -661,7 +655,7 @@ def report_text(results, seconds, jobs, chunks, vectors_count):
              f"was run again at a quarter of the maximum step, and must agree within "
              f"{STEP_CHECK_LIMIT:.0%}. The delays at tt were run again at a quarter of theirs.",
              "",
-             *_table(["figure", f"step (ps)", "quarter step", "change (%)"],
+             *_table(["figure", "at the step", "at a quarter step", "change (%)"],
                      [[f"energy, {name} (fJ)", f"{results['step', 'energy'][name] * 1e15:.2f}",
                        f"{results['quarter', 'energy'][name] * 1e15:.2f}",
                        f"{100 * (results['step', 'energy'][name] / results['quarter', 'energy'][name] - 1):+.2f}"]
@@ -672,6 +666,16 @@ def report_text(results, seconds, jobs, chunks, vectors_count):
                         for name in TREES]),
              ""]
     return "\n".join(lines)
+
+
+def _corner_table(results, corners, kind, unit, scale):
+    """Each tree's figure at every corner, and mixed over it."""
+    header = ["tree", *[f"{corner} ({unit})" for corner in corners],
+              *[f"mixed over tree, {corner}" for corner in corners]]
+    rows = [[name, *[f"{results[corner, kind][name] * scale:.1f}" for corner in corners],
+             *[f"{results[corner, kind]['mixed'] / results[corner, kind][name]:.3f}" for corner in corners]]
+            for name in TREES]
+    return _table(header, rows)
 
 
 def _table(header, rows):
