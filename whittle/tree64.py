@@ -18,21 +18,21 @@ from pathlib import Path
 
 from whittle import spice
 
-LEVELS        = 6                      # select levels of a 64:1 tree
-INPUTS        = 2 ** LEVELS
-WN, WP, L     = 0.74, 1.12, 0.13       # standard width, sg13g2_inv_1 (um)
-LOAD_GATES    = 4                      # standard inverters on Y
-EDGE_NS       = 0.05                   # ideal source ramp, 0 to 100%
-DELAY_STEP_NS = 0.01                   # maximum step of the delay runs
-DELAY_FIRST   = 0.2                    # first S1 edge (ns)
-PERIOD_NS     = 10.0                   # 100 MHz select vectors
-LAUNCH_NS     = 0.1                    # select edge after a period starts
+LEVELS         = 6                     # select levels of a 64:1 tree
+INPUTS         = 2 ** LEVELS
+WN, WP, L      = 0.74, 1.12, 0.13      # standard width, sg13g2_inv_1 (um)
+LOAD_GATES     = 4                     # standard inverters on Y
+EDGE_NS        = 0.05                  # ideal source ramp, 0 to 100%
+DELAY_STEP_NS  = 0.01                  # maximum step of the delay runs
+DELAY_FIRST    = 0.2                   # first S1 edge (ns)
+PERIOD_NS      = 10.0                  # 100 MHz select vectors
+LAUNCH_NS      = 0.1                   # select edge after a period starts
 ENERGY_STEP_NS = 0.25                  # maximum step of the energy runs
-ENERGY_CHUNKS = 4                      # runs a sequence is split into
-VECTORS       = 1000
-SELECT_SEED   = 64                     # select vectors
-DATA_SEED     = 65                     # data pattern
-SETTLED       = 0.1                    # share of VDD that counts as a rail
+ENERGY_CHUNKS  = 4                     # runs a sequence is split into
+VECTORS        = 1000
+SELECT_SEED    = 64                    # select vectors
+DATA_SEED      = 65                    # data pattern
+SETTLED        = 0.1                   # share of VDD that counts as a rail
 
 
 class BenchError(RuntimeError):
@@ -380,12 +380,12 @@ ERRORS = re.compile(r"^\s*(error\b|fatal\b)|error:|timestep too small|simulation
 
 @dataclass
 class Run:
-    name:   str
-    folder: Path
-    deck:   str
+    name:    str
+    folder:  Path
+    deck:    str
     process: object = None
-    log:    str = ""
-    error:  str = ""
+    log:     str = ""
+    error:   str = ""
 
 
 def environment():
@@ -405,8 +405,6 @@ def run_all(runs, jobs):
     waiting, active = list(runs), []
 
     def stop(signum, frame):
-        for one in active:
-            one.process.kill()
         raise SystemExit(f"tree64: stopped by signal {signum}")
 
     previous = signal.signal(signal.SIGTERM, stop)
@@ -418,18 +416,28 @@ def run_all(runs, jobs):
                 if "SPICE_USERINIT_DIR" not in environ:
                     shutil.copy(spice.kit(environ)[2], one.folder / ".spiceinit")
                 (one.folder / f"{one.name}.sp").write_text(one.deck)
-                stream = (one.folder / f"{one.name}.log").open("w")
-                one.process = subprocess.Popen(["ngspice", "-b", f"{one.name}.sp"], cwd=one.folder,
-                                               env=environ, stdin=subprocess.DEVNULL,
-                                               stdout=stream, stderr=subprocess.STDOUT)
-                stream.close()
-                active.append(one)
+
+                # SIGTERM waits until the process is listed, so that none is left behind
+                signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGTERM})
+                try:
+                    with (one.folder / f"{one.name}.log").open("w") as stream:
+                        one.process = subprocess.Popen(["ngspice", "-b", f"{one.name}.sp"], cwd=one.folder,
+                                                       env=environ, stdin=subprocess.DEVNULL,
+                                                       stdout=stream, stderr=subprocess.STDOUT)
+                    active.append(one)
+                finally:
+                    signal.pthread_sigmask(signal.SIG_UNBLOCK, {signal.SIGTERM})
+
             finished = os.wait()
             for one in list(active):
                 if one.process.pid == finished[0]:
                     one.process.returncode = os.waitstatus_to_exitcode(finished[1])
                     active.remove(one)
                     _judge(one)
+    except BaseException:
+        for one in active:
+            one.process.kill()
+        raise
     finally:
         signal.signal(signal.SIGTERM, previous)
     return runs

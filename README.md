@@ -224,6 +224,43 @@ The specification bounds the area of the central cells by the boundary area of t
 
 `python3 -m whittle.area` stands in for that row. It reads the prBoundary of each cell that has an area row from build/gds/CELL.gds, judges it against the row's limit in the locked signoff/whittle.limits.toml, and exits 0, 1 or 2 as the drive check does. tests/test_area.py runs it on a boundary at the limit and one 5 nm wider, on two rows in both orders, on missing, garbled and doubled boundaries and garbled limits, and on the library's built cells.
 
+### 6.3 64:1 reference bench
+
+The specification compares the mixed tree with trees of the kit's mux cells on the reference paper's 64:1 bench, repeated on SG13G2 as architecture section 7 sets it out. whittle/tree64.py builds the five trees below from the extracted netlists of their cells, drives them from the same fixtures, and runs one single-thread ngspice process per tree and run, as many at a time as the cores it may use.
+
+| tree | cells | select levels per cell |
+|---|---|---|
+| tg | 63 wt_tgmux2_1 | 1 |
+| tri | 63 wt_tmux2i_1 | 1 |
+| mixed | 9 wt_tgseg8i_1 | 3, two TG levels and a tri-state level (k = 3) |
+| kitmux2 | 63 sg13g2_mux2_1 | 1 |
+| kitmux4 | 21 sg13g2_mux4_1 | 2 |
+
+The fixtures are drawn in each deck from sg13_lv_nmos and sg13_lv_pmos at the width of sg13g2_inv_1 (0.74 um and 1.12 um by 0.13 um), with `m` for wider inverters. They are listed below. Level 1 is the select level next to the data, and a select source drives the input of its first inverter with a 50 ps ramp.
+
+| fixture | inverters | width | supply |
+|---|---|---|---|
+| data input d0 to d63 | two in series from an ideal source | 1 | first vdda, second vdd |
+| select level i | two in series, S_N from the first and S from the second | max{2^(6-i), 1} | vdd |
+| load on Y | one, its gate on Y | 4 | vdda |
+
+The source vmeas feeds vdd, the supply the energy bench measures. It feeds the tree cells, the select drivers and the second inverter of every data driver, so the charge that TG levels draw through their data pins is counted (design review finding R3). vaux feeds vdda.
+
+The two signoff benches of signoff/whittle.toml call the module as commands. Each reads the corner, the model header and the netlist of the cells that signoff gives it, and prints its figures as `name = value` lines.
+
+| bench | command | corners | prints |
+|---|---|---|---|
+| tree64 | `python3 -m whittle.tree64 delay` | tt, ss | delay_ARCH_ps for the five trees, mixed_over_kitmux2_delay, mixed_over_kitmux4_delay, mixed_over_tg_delay, mixed_over_tri_delay |
+| tree64_energy | `python3 -m whittle.tree64 energy` | tt | energy_mixed_fj, energy_kitmux4_fj, mixed_over_kitmux4_energy |
+
+tree64 holds S2 to S6 low and runs two transients per tree, one for each data pattern that makes Y follow S1 (d0, d1 = 0, 1 and 1, 0). In each, S1 rises and then falls, and the delay is taken from the 50% crossing of S1, the true select net at the tree, to the first 50% crossing of Y. Y is read before each edge and at the end of its window, and both levels must lie within 10% of VDD of the rails that the tree's function gives. The figure is the worst of the four edges. An edge where Y does not toggle, a failed measurement, an ngspice error and a run that ngspice did not finish all make the command exit 1 and print no delay. Each window is 1.5 ns at tt and 2.5 ns at ss, at a maximum step of 10 ps.
+
+tree64_energy drives 1000 select vectors at 100 MHz, drawn with seed 64, while the data inputs hold the pattern drawn with seed 65. Each select level moves 0.1 ns into its period. The energy per vector is the charge that vmeas delivers over the run, times VDD, over the number of vectors. Y must lie within 10% of VDD of its expected level 50 ps before the end of every period, or the command fails. The sequence is run in four chunks per tree, each starting from the operating point of the vector before it, which the settling check allows. The maximum time step is 0.25 ns. Section 10.9 gives the check of that step against a quarter of it and the trials that chose it.
+
+`make tree64` runs both benches outside signoff on the netlists in build/extracted, at CORNER (default tt). `make tree64-full` runs the full table of architecture section 7, all five trees at both corners with 1000 vectors, with the step checks, and writes doc/tree64.rst. It takes about four CPU-hours and is run at each review and before a release, never in CI.
+
+tests/test_tree64.py tests the wiring of every tree against its function, the fixtures, the decks, the worst-edge pick with unequal delays in every order, the settling limit just inside and just past 10%, the measurement reader on failed, missing and garbled measurements, the energy arithmetic and its sign, the chunks, and the command's exit status with a stand-in ngspice that fails, reports an error, is killed or prints no measurement, and when the bench itself is stopped. tests/test_tree64_energy.py holds the TG tree's energy to a hand count (section 10.10).
+
 ## 7. Use in OpenROAD-flow-scripts
 
 The ihp-sg13g2 platform of OpenROAD-flow-scripts takes extra cells through the variables below. It reads Liberty only through the three corner variables and does not read ADDITIONAL_LIBS.
