@@ -31,8 +31,11 @@ under the key given.
      - tree64 measures delays only. tree64_energy runs the mixed and kitmux4
        trees at tt, one ngspice process each. The full table runs in
        ``make tree64-full`` outside CI.
-     - CI stage times of both benches against the budget, and the full table
-       at each review. Not built yet, ``whittle-tree:review:R1``.
+     - The CI log times both benches against the budget, and
+       ``make tree64-full`` writes the full table to doc/tree64.rst at each
+       review (README sections 6.3 and 10.9). On two cores both benches miss
+       their lines, tree64_energy by more than three times, a listed miss
+       under ``whittle-tree:review:R1``.
    * - R2
      - The full study sweep takes 20 to 30 CPU-hours, far past its budget.
      - high
@@ -47,8 +50,14 @@ under the key given.
      - medium
      - The measured supply also feeds the second inverter of every data
        driver.
-     - A test comparing the TG tree's tree64_energy figure with a hand count
-       of C times VDD squared. Not built yet, ``whittle-tree:review:R3``.
+     - tests/test_tree64_energy.py runs the TG tree over six vectors with
+       the bench's own decks, once with data that makes every tree node
+       follow S1 and S6 and once with data that holds every node. The first
+       run less the second is the charge drawn through the data pins, and
+       it lies within 0.8 to 1.25 times a hand count of C times VDD squared
+       over the tree nodes that rise. The second run lies within 0.85 to 1.4
+       times the count over the select nets. A factor of 2, or either supply
+       left out, falls outside (README section 10.10).
    * - R4
      - The library's group sum is not Eq. (1) of the reference, and the pure
        TG tree has no k.

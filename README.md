@@ -83,7 +83,7 @@ The tools below must be on the machine. They are not installed by the project, e
 | Magic 8.3 | LEF abstracts |
 | ihp-sg13g2 under PDK_ROOT (default /opt/pdk) | PCells, models, rule decks |
 | Icarus Verilog | tests of the functional models and the simulation of the routed block's netlist |
-| ngspice 45 | the characteriser and the drive check |
+| ngspice 45 | the characteriser, the drive check and the 64:1 reference bench |
 | Python 3.11 with venv and pip | the whittle package and pytest |
 | OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow) | the pin access test and the routed block, on the platform ihp-sg13g2 |
 | Yosys | the flow's synthesis, and reading the block's netlists in the instance check |
@@ -411,15 +411,15 @@ The folders are laid out as below.
 | cells/CELL/ | CELL.cdl, CELL.rb, CELL.lef, CELL.v |
 | lib/ | Liberty, one file per corner |
 | layout/ | Ruby row template and helpers, Magic Tcl for LEF |
-| whittle/ | Python package, now the layout and LEF build, the schematic writer, the ngspice session helpers, the characteriser, the Liberty and Verilog writers, the pin access test, the drive and area checks, and the routed block's instance check, timing, timing cross-check and netlist simulation |
+| whittle/ | Python package, now the layout and LEF build, the schematic writer, the ngspice session helpers, the characteriser, the Liberty and Verilog writers, the pin access test, the drive and area checks, the routed block's instance check, timing, timing cross-check and netlist simulation, and the 64:1 reference bench |
 | block/mux64/ | OpenROAD-flow-scripts config.mk, Verilog, SDC and do-not-touch hooks of the routed block |
 | signoff/ | whittle.toml, whittle.limits.toml (locked), pending |
 | tests/ | pytest, tests/cases/ for own inputs, tests/faults/ for planted bugs |
-| doc/ | design_review.rst |
+| doc/ | design_review.rst, and tree64.rst, the full table of the 64:1 reference bench that `make tree64-full` writes |
 
 ## 9. Tests and faults
 
-`make check` runs pytest on tests/, then the block timing of section 7.3, the timing cross-check of section 7.4 and `signoff run signoff/whittle.toml`. Every stage runs, and any failing fails the check. pytest covers the layout build on good and bad input with the pin rules of section 4.1, the pin directions read from the schematics, the schematic writer against the committed schematics, the views of each cell, the select-pair behaviour of the functional models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1, the drive and area checks of section 6, wt_tgmux2_1 and wt_tmux2i_1 drawn at twice the standard width and passing signoff's drc and lvs and `signoff extract` from a configuration under build/twice/, with wt_tmux2i_1 at four times as a listed miss, and the pin access test of section 7.1 on every library cell and on the cases in tests/cases/pinaccess/. There, case_strap has a pin hemmed in by two straps at minimum spacing and must fail in all 28 placements, and case_pad, the same cell with that pin widened to a pad, must pass. tests/test_block.py, tests/test_timing.py, tests/test_crosscheck.py and tests/test_netsim.py test the checks of the routed block in sections 7.2 to 7.5. tests/test_characterise.py tests the characteriser's functions, arcs and when terms, its pick of the slowest side state with unequal delays in both orders, its settling limit just inside and just past 2%, its energy and charge arithmetic, its picks of pin capacitance and select-arc margin with unequal values in both orders, and its failures on missing and garbled netlists, a missing ngspice, an ngspice error, a failed measurement and unparsed output lines, none of which writes a Liberty. It runs a two by two grid on an inverter from netlist to Liberty, and holds three figures of the committed Liberty to hand calculations, as the table below gives. tests/test_verilog.py tests the Liberty writer and reader, the table lookup at and between grid points and just outside them, and the models.
+`make check` runs pytest on tests/, then the block timing of section 7.3, the timing cross-check of section 7.4 and `signoff run signoff/whittle.toml`. Every stage runs, and any failing fails the check. pytest covers the layout build on good and bad input with the pin rules of section 4.1, the pin directions read from the schematics, the schematic writer against the committed schematics, the views of each cell, the select-pair behaviour of the functional models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1, the drive and area checks of section 6, wt_tgmux2_1 and wt_tmux2i_1 drawn at twice the standard width and passing signoff's drc and lvs and `signoff extract` from a configuration under build/twice/, with wt_tmux2i_1 at four times as a listed miss, and the pin access test of section 7.1 on every library cell and on the cases in tests/cases/pinaccess/. There, case_strap has a pin hemmed in by two straps at minimum spacing and must fail in all 28 placements, and case_pad, the same cell with that pin widened to a pad, must pass. tests/test_block.py, tests/test_timing.py, tests/test_crosscheck.py and tests/test_netsim.py test the checks of the routed block in sections 7.2 to 7.5. tests/test_tree64.py and tests/test_tree64_energy.py test the 64:1 reference bench of section 6.3. tests/test_characterise.py tests the characteriser's functions, arcs and when terms, its pick of the slowest side state with unequal delays in both orders, its settling limit just inside and just past 2%, its energy and charge arithmetic, its picks of pin capacitance and select-arc margin with unequal values in both orders, and its failures on missing and garbled netlists, a missing ngspice, an ngspice error, a failed measurement and unparsed output lines, none of which writes a Liberty. It runs a two by two grid on an inverter from netlist to Liberty, and holds three figures of the committed Liberty to hand calculations, as the table below gives. tests/test_verilog.py tests the Liberty writer and reader, the table lookup at and between grid points and just outside them, and the models.
 
 | figure | hand calculation | allowed |
 |---|---|---|
@@ -573,3 +573,44 @@ STA lies below ngspice on both edges. A probe deck, run once on 2026-12-20 on an
 | wiring | 10.6 | 8.3 |
 
 The Liberty of wt_selbuf_4 takes A to S with 1 fF on S_N, while sel_n[1] carries about 120 fF in the block, so the second inverter sees a slow input and S arrives about 90 ps after STA's figure. S_N arrived at 94.6 ps against STA's 102.1 ps. sel_n[1] thus leads sel[1] at the segments, and the segment's S0 arc, taken with S0_N switching at the same instant, overstates the segment's delay by about 50 ps. On the rise at D ngspice's worst run starts with A falling, where S trailed S_N by 138 ps in the probe. signoff/pending lists the finding as whittle-tree:characterise:selbuf-pair-load. In the same probe, steps of at most 1 ps moved the ngspice delays by 0.1 ps or less, and with s2 and s3 high they were 24 and 20 ps shorter. The other two settings of s2 and s3 were not run, so the held routing is not a searched worst.
+
+### 10.9 64:1 reference bench
+
+`taskset -c 0,1 signoff run signoff/whittle.toml --only spec` on commit b785c5d on 2026-12-20 gave the figures below, on the netlists that signoff extracted. Delays are the worst S1 to Y delay of section 6.3, in ps.
+
+| tree | tt | ss | mixed over tree, tt | mixed over tree, ss |
+|---|---|---|---|---|
+| tg | 603.95 | 996.78 | 0.802 | 0.793 |
+| tri | 445.29 | 715.69 | 1.087 | 1.104 |
+| mixed | 484.17 | 790.40 | | |
+| kitmux2 | 726.71 | 1165.62 | 0.666 | 0.678 |
+| kitmux4 | 619.70 | 998.56 | 0.781 | 0.792 |
+
+Both locked delay rows pass at both corners. Of the stretch rows, which gate nothing, mixed over tg is met, and mixed over tri is missed, by 8.7% at tt and 10.4% at ss.
+
+At tt tree64_energy gave 494.60 fJ per vector for the mixed tree and 546.34 fJ for the kitmux4 tree, so mixed_over_kitmux4_energy is 0.905 and its stretch row is met. doc/tree64.rst holds the energy of all five trees at both corners.
+
+The run took 2325 s on the two cores. signoff ran tree64 at tt and then at ss in 3.6 minutes, and tree64_energy, started as the tt delays ended, in 36 minutes. The architecture's budget gives them 3 and 10 minutes on two cores, and signoff/pending lists the miss (whittle-tree:review:R1). Each bench's `minutes` in signoff/whittle.toml is about 2.5 times its time there.
+
+The maximum energy step of 0.25 ns was chosen from the trial below, which ran the first 20 vectors of the bench at tt at six steps on 2026-12-20, with the decks of commit 3a6643f, through `whittle.tree64.plan_energies` one process at a time. Energies are in fJ per vector.
+
+| maximum step (ns) | 0.0625 | 0.125 | 0.25 | 0.5 | 1 | 2 |
+|---|---|---|---|---|---|---|
+| mixed | 569.29 | 568.76 | 570.67 | 577.17 | 578.49 | 561.96 |
+| kitmux4 | 615.22 | 614.89 | 615.72 | 618.11 | 618.01 | 646.99 |
+
+Against a quarter of it, 0.25 ns moves the mixed tree by 0.24% and 0.5 ns by 1.5%, past the architecture's 1%. The check of the chosen step over the first 100 vectors of the full run is in doc/tree64.rst. The delays use a maximum step of 10 ps. In a trial on the same commit a 1 ps step moved the tri tree's delay by 0.43 ps and the kitmux2 tree's by 1.56 ps. The architecture's first probe used 5 ps.
+
+The kitmux4 tree took 57.0 s for those 20 vectors at 0.25 ns on one core, in 1265 time points and 4816 Newton iterations, about 240 iterations a vector against the 95 on which the architecture's budget rests.
+
+### 10.10 Energy hand count
+
+`build/venv/bin/python -m pytest -s tests/test_tree64_energy.py` on commit 6cc2f7f on 2026-12-20 gave the figures below for the TG tree over its six vectors at tt, in fJ. The hand count takes the select pins of wt_tgmux2_1 from the library's Liberty, the gates of the fixture inverters from the kit's Liberty of sg13g2_inv_1, drain and source junctions from the extracted areas and perimeters with the kit's junction parameters averaged over the swing, wiring from the extracted netlist, and half the oxide capacitance of the conducting TG.
+
+| part | bench | hand count | ratio | allowed |
+|---|---|---|---|---|
+| select drivers, data held | 778.3 | 684.1 | 1.138 | 0.85 to 1.4 |
+| data drivers, toggling run less held run | 642.1 | 577.3 | 1.112 | 0.8 to 1.25 |
+
+The count leaves out the select drivers' short-circuit and Miller charge. A factor of 2 moves either ratio outside its range, and a supply left out of the measured one brings its part near zero.
+
