@@ -257,7 +257,7 @@ tree64 holds S2 to S6 low and runs two transients per tree, one for each data pa
 
 tree64_energy drives 1000 select vectors at 100 MHz, drawn with seed 64, while the data inputs hold the pattern drawn with seed 65. Each select level moves 0.1 ns into its period. The energy per vector is the charge that vmeas delivers over the run, times VDD, over the number of vectors. Y must lie within 10% of VDD of its expected level 50 ps before the end of every period, or the command fails. The sequence is run in four chunks per tree, each starting from the operating point of the vector before it, which the settling check allows. The maximum time step is 0.25 ns. Section 10.9 gives the check of that step against a quarter of it and the trials that chose it.
 
-`make tree64` runs both benches outside signoff on the netlists in build/extracted, at CORNER (default tt). `make tree64-full` runs the full table of architecture section 7, all five trees at both corners with 1000 vectors, with the step checks, and writes doc/tree64.rst. It takes about four CPU-hours and is run at each review and before a release, never in CI.
+`make tree64` runs both benches outside signoff on the netlists in build/extracted, at CORNER (default tt). `make tree64-full` runs the full table of architecture section 7, all five trees at both corners with 1000 vectors, with the step checks, and writes doc/tree64.rst. It takes about four CPU-hours and is run at each review and before a release, never in CI. It keeps the commit, date, process count and wall time of the run in build/tree64/tree64/run.json, and `python3 -m whittle.tree64 full --from-logs` writes the report again from that run's logs without simulating.
 
 tests/test_tree64.py tests the wiring of every tree against its function, the fixtures, the decks, the worst-edge pick with unequal delays in every order, the settling limit just inside and just past 10%, the measurement reader on failed, missing and garbled measurements, the energy arithmetic and its sign, the chunks, and the command's exit status with a stand-in ngspice that fails, reports an error, is killed or prints no measurement, and when the bench itself is stopped. tests/test_tree64_energy.py holds the TG tree's energy to a hand count (section 10.10).
 
