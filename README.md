@@ -435,18 +435,22 @@ signoff plants two faults in a copy of the project. tests/faults/tg_drop_pmos.pa
 
 ### 10.1 CI stage times
 
-The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit a9c1a1e on 2026-12-20, on an eight-core machine. The library stage extracts and characterises the cells, the block stage routes block/mux64, and the check stage holds pytest, the block timing, the timing cross-check and signoff. pytest passed 428 tests with one expected failure, the listed miss of section 4.
+The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run` on clean clones on 2026-12-20, one held to two cores by `taskset -c 0,1` on commit e0fe5f0 and one held to six by `taskset -c 2-7` on commit 0c4d81b, both at the same time on one eight-core machine. The two commits build and run the same benches, and 0c4d81b adds the full table and its tests. The library stage extracts and characterises the cells, the block stage routes block/mux64, and the check stage holds pytest, the block timing, the timing cross-check and signoff, whose spec check runs tree64 and tree64_energy. pytest passed 580 and 585 tests with one expected failure, the listed miss of section 4, and both runs ended SIGNOFF OPEN with exit 0.
 
-| stage | time |
-|---|---|
-| install (apt, venv, pip) | 14 s |
-| library (GDS, LEF, extraction, Liberty and Verilog of four cells) | 206 s |
-| block (block/mux64 through OpenROAD-flow-scripts) | 177 s |
-| pytest | 340 s |
-| block timing | 2 s |
-| timing cross-check | 45 s |
-| signoff run | 254 s |
-| check (pytest, timing, cross-check and signoff run) | 642 s |
+| stage | two cores (s) | six cores (s) | architecture's budget, two cores (s) |
+|---|---|---|---|
+| install (apt, venv, pip) | 19 | 17 | 240 |
+| library (GDS, LEF, extraction, Liberty and Verilog of four cells) | 259 | 212 | 840 for 12 cells |
+| block (block/mux64 through OpenROAD-flow-scripts) | 424 | 200 | 360 |
+| pytest | 674 | 365 | 360 |
+| block timing | 2 | 2 | |
+| timing cross-check | 48 | 46 | |
+| signoff run | 2879 | 1366 | 1260 |
+| of which the spec check, with tree64 and tree64_energy | 2808 | 1318 | 780 |
+| check (pytest, timing, cross-check and signoff run) | 3607 | 1784 | |
+| whole run | 4309 | 2214 | 3060 |
+
+On two cores the run takes 72 minutes against the 60 that CI allows and the 51 of the architecture's budget, and signoff/pending lists the miss (whittle-tree:ci:two-cores). tree64_energy alone takes about 36 minutes there (section 10.9). The block and pytest stages miss their lines too, pytest mostly in the pin access test of section 7.1 (section 10.3).
 
 ### 10.2 Cell areas and wiring
 
@@ -605,7 +609,7 @@ The kitmux4 tree took 57.0 s for those 20 vectors at 0.25 ns on one core, in 126
 
 ### 10.10 Energy hand count
 
-`build/venv/bin/python -m pytest -s tests/test_tree64_energy.py` on commit 6cc2f7f on 2026-12-20 gave the figures below for the TG tree over its six vectors at tt, in fJ. The hand count takes the select pins of wt_tgmux2_1 from the library's Liberty, the gates of the fixture inverters from the kit's Liberty of sg13g2_inv_1, drain and source junctions from the extracted areas and perimeters with the kit's junction parameters averaged over the swing, wiring from the extracted netlist, and half the oxide capacitance of the conducting TG.
+`build/venv/bin/python -m pytest -s tests/test_tree64_energy.py` on commit 0c4d81b on 2026-12-20 gave the figures below for the TG tree over its six vectors at tt, in fJ. The hand count takes the select pins of wt_tgmux2_1 from the library's Liberty, the gates of the fixture inverters from the kit's Liberty of sg13g2_inv_1, drain and source junctions from the extracted areas and perimeters with the kit's junction parameters averaged over the swing, wiring from the extracted netlist, and half the oxide capacitance of the conducting TG.
 
 | part | bench | hand count | ratio | allowed |
 |---|---|---|---|---|
