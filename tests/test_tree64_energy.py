@@ -46,25 +46,26 @@ def liberty_capacitance(text, cell, pin):
     return float(re.search(r"\bcapacitance\s*:\s*([\d.eE+-]+)", body)[1]) * 1e-12
 
 
-def junction_parameters(text, device):
-    """Zero-bias junction capacitances and grading of one device from the kit."""
+def model_parameters(text, device, names):
+    """Parameters of one PSP device from the kit's parameter file.
+
+    Only the leading number of a value is read, which drops the corner
+    multiplier; that multiplier is 1 at tt, the corner of this test."""
     start = text.index(f".model sg13g2_{device}_psp")
     block = text[start:start + 40000]
-    found = {}
-    for name in ("cjorbot", "cjorsti", "cjorgat", "vbirbot", "vbirsti", "vbirgat",
-                 "pbot", "psti", "pgat"):
-        value = re.search(rf"\b{name}\s*=\s*'?([\d.eE+-]+)", block)[1]
-        found[name] = float(value)
-    return found
+    return {name: float(re.search(rf"\b{name}\s*=\s*'?([\d.eE+-]+)", block)[1]) for name in names}
+
+
+def junction_parameters(text, device):
+    """Zero-bias junction capacitances and grading of one device."""
+    return model_parameters(text, device, ("cjorbot", "cjorsti", "cjorgat", "vbirbot", "vbirsti",
+                                           "vbirgat", "pbot", "psti", "pgat"))
 
 
 def oxide_capacitance(text, device):
-    """Gate oxide capacitance per area of one device from the kit, in F/um2."""
-    start = text.index(f".model sg13g2_{device}_psp")
-    block = text[start:start + 40000]
-    thickness = float(re.search(r"\btoxo\s*=\s*'?([\d.eE+-]+)", block)[1])
-    permittivity = float(re.search(r"\bepsroxo\s*=\s*'?([\d.eE+-]+)", block)[1])
-    return 8.854e-12 * permittivity / thickness * 1e-12
+    """Gate oxide capacitance per area of one device, in F/um2."""
+    found = model_parameters(text, device, ("toxo", "epsroxo"))
+    return 8.854e-12 * found["epsroxo"] / found["toxo"] * 1e-12
 
 
 def swing_factor(vbi, grading, vdd):

@@ -14,7 +14,7 @@ import signal
 import subprocess
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from whittle import spice
@@ -510,7 +510,6 @@ class Plan:
     kind:    str                       # delay, energy
     runs:    list
     parts:   list                      # tree name and vectors of each run
-    step:    float
 
 
 def plan_delays(setting, names, step_ns=None):
@@ -520,7 +519,7 @@ def plan_delays(setting, names, step_ns=None):
     tag = "" if step_ns is None else f"_step{step_ns:g}"
     runs = [Run(f"delay_{tree.name}{tag}", setting.folder / f"delay_{tree.name}{tag}",
                 delay_deck(tree, ports, setting.corner, header, step)) for tree in trees]
-    return Plan(setting, "delay", runs, [(tree.name, None) for tree in trees], step)
+    return Plan(setting, "delay", runs, [(tree.name, None) for tree in trees])
 
 
 def plan_energies(setting, names, vectors, data, chunks=1, step_ns=ENERGY_STEP_NS):
@@ -539,7 +538,7 @@ def plan_energies(setting, names, vectors, data, chunks=1, step_ns=ENERGY_STEP_N
             runs.append(Run(tag, setting.folder / tag,
                             energy_deck(tree, ports, setting.corner, header, piece, data, step_ns)))
             parts.append((tree.name, piece))
-    return Plan(setting, "energy", runs, parts, step_ns)
+    return Plan(setting, "energy", runs, parts)
 
 
 def finish(plan, data=None):
