@@ -12,12 +12,13 @@ GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
 SPICE     := $(CELLS:%=build/extracted/%.spice) build/extracted/sg13g2_inv_1.spice
 LIBERTY   := build/lib/whittle_tt_1p20V_25C.lib build/lib/whittle_ss_1p08V_125C.lib
+KIT_TREE  := build/extracted/sg13g2_mux2_1.spice build/extracted/sg13g2_mux4_1.spice
 VERILOG   := $(CELLS:%=build/verilog/%.v)
 LAYOUT    := $(wildcard layout/*.rb)
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all library cells lef extract lib verilog views pinaccess drive block timing crosscheck netsim tree64-netlists tree64 tree64-full study doc check test signoff clean
+.PHONY: all library cells lef extract lib classes kit-lib verilog views pinaccess drive block timing crosscheck netsim tree64-netlists tree64 tree64-full study doc check test signoff clean
 .SECONDEXPANSION:
 
 all: library block
@@ -53,6 +54,19 @@ lib: $(LIBERTY)
 
 $(LIBERTY) &: $(SPICE) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) whittle/characterise.py whittle/liberty.py whittle/spice.py
 	$(PYTHON) -m whittle.characterise --out build/lib
+
+# Grids of every side-state class, to measure how far the cover falls short,
+# about 100 CPU-minutes
+classes: $(SPICE)
+	$(PYTHON) -m whittle.characterise --every-class --out build/classes \
+		--work build/characterise/classes
+
+# Kit cells for the comparisons of the datasheets, never part of the library
+KIT_CELLS := sg13g2_inv_1 sg13g2_mux2_1 sg13g2_mux4_1
+
+kit-lib: $(SPICE) $(KIT_TREE)
+	$(PYTHON) -m whittle.characterise --kit ihp-sg13g2 $(KIT_CELLS) --out build/kit \
+		--work build/characterise/kit
 
 verilog: $(VERILOG)
 
@@ -132,8 +146,6 @@ netsim: block
 # ---------------------------------------------------------------------------
 # 64:1 reference bench
 # ---------------------------------------------------------------------------
-
-KIT_TREE := build/extracted/sg13g2_mux2_1.spice build/extracted/sg13g2_mux4_1.spice
 
 tree64-netlists: $(SPICE) $(KIT_TREE)
 

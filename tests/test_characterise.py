@@ -6,6 +6,7 @@
 import itertools
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -72,13 +73,68 @@ def test_tgmux_arcs():
 
 
 def test_segment_select_arc_names_every_routing():
-    inputs = [f"A{k}" for k in range(8)] + ["S0", "S1", "S2"]
-    arc = next(a for a in characterise.arcs(SEGMENT, inputs)
+    arc = next(a for a in characterise.arcs(SEGMENT, SEGMENT_INPUTS)
                if a.pin == "S1" and a.sense == "positive_unate")
     terms = arc.when.split("|")
     assert len(terms) == 4
     assert "(A0&!A2&!S0&!S2)" in terms and "(A5&!A7&S0&S2)" in terms
-    assert len(arc.states) == 4 and all(state["S1"] == 0 for state in arc.states)
+    assert all(state["S1"] == 0 for state in arc.states)
+
+
+# ---------------------------------------------------------------------------
+# Side-state classes
+# ---------------------------------------------------------------------------
+
+SEGMENT_INPUTS = [f"A{k}" for k in range(8)] + ["S0", "S1", "S2"]
+
+
+def moving(states, fixed):
+    """Inputs that differ between the states, and the ones that never do."""
+    differ = {name for name in states[0] if len({state[name] for state in states}) > 1}
+    return differ, {name: states[0][name] for name in fixed}
+
+
+def test_segment_arc_class_counts():
+    found = {(arc.pin, arc.sense): len(arc.states)
+             for arc in characterise.arcs(SEGMENT, SEGMENT_INPUTS)}
+    assert all(found[(f"A{k}", "negative_unate")] == 8 for k in range(8))
+    for pin, count in (("S0", 64), ("S1", 16), ("S2", 4)):
+        assert found[(pin, "positive_unate")] == found[(pin, "negative_unate")] == count
+
+
+def test_segment_data_arc_classes_differ_in_the_siblings_only():
+    # A5's path passes A4 at the first level, the node of A6 and A7 at the
+    # second and the node of A0 to A3 at the third
+    arc = next(a for a in characterise.arcs(SEGMENT, SEGMENT_INPUTS) if a.pin == "A5")
+    differ, fixed = moving(arc.states, ["S0", "S1", "S2", "A5"])
+    assert differ == {"A4", "A7", "A1"}
+    assert fixed == {"S0": 1, "S1": 0, "S2": 1, "A5": 0}
+    assert all(state[name] == 0 for state in arc.states for name in ("A0", "A2", "A3", "A6"))
+
+
+def test_select_arc_siblings_before_and_after_the_edge():
+    # S1 with S0 = 1 and S2 = 0 switches Y from A1 to A3, and the third level's
+    # sibling moves from A5 to A7 with it
+    assert characterise.near(SEGMENT, "S1", {"S0": 1, "S2": 0}) == {"A1", "A3", "A5", "A7"}
+    assert characterise.near(SEGMENT, "S2", {"S0": 0, "S1": 1}) == {"A2", "A6"}
+    assert characterise.near(SEGMENT, "A6", {"S0": 0, "S1": 1, "S2": 1}) == {"A7", "A4", "A2"}
+
+
+def test_cell_without_a_tree_keeps_every_state():
+    gate = Design({"Y": "!(A&B&C)"})
+    arc = next(a for a in characterise.arcs(gate, ["A", "B", "C"]) if a.pin == "A")
+    assert arc.states == [{"A": 0, "B": 1, "C": 1}]
+    either = Design({"Y": "!(A&(B|C))"})
+    arc = next(a for a in characterise.arcs(either, ["A", "B", "C"]) if a.pin == "A")
+    assert len(arc.states) == 3
+
+
+def test_kit_mux_classes():
+    mux4 = characterise.KIT_DESIGNS["sg13g2_mux4_1"]
+    inputs = ["A0", "A1", "A2", "A3", "S0", "S1"]
+    found = {(arc.pin, arc.sense): len(arc.states) for arc in characterise.arcs(mux4, inputs)}
+    assert found[("A2", "positive_unate")] == 4
+    assert found[("S0", "positive_unate")] == 8 and found[("S1", "negative_unate")] == 2
 
 
 def test_cover_is_exact():
@@ -113,6 +169,63 @@ def test_slowest_side_state(delays, expected):
 def test_slowest_of_no_state_fails():
     with pytest.raises(CharacteriseError, match="no side state"):
         characterise.slowest([])
+
+
+# ---------------------------------------------------------------------------
+# Slew cover
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slews, first, expected", [
+    ([(0.100, 0.100), (0.1021, 0.100)], 0, [0, 1]),
+    ([(0.100, 0.100), (0.1019, 0.100)], 0, [0]),
+    ([(0.100, 0.100), (0.100, 0.1021)], 0, [0, 1]),
+    ([(0.1021, 0.100), (0.100, 0.100)], 1, [1, 0]),
+    ([(0.100, 0.130), (0.120, 0.100), (0.110, 0.100)], 2, [2, 1, 0]),
+    ([(0.120, 0.130), (0.100, 0.100)], 1, [1, 0]),
+    ([(0.100, 0.100), (0.120, 0.100), (0.120, 0.100)], 0, [0, 1]),
+])
+def test_slew_cover(slews, first, expected):
+    assert characterise.slew_cover(slews, first) == expected
+
+
+def test_slew_cover_of_no_state_fails():
+    with pytest.raises(CharacteriseError, match="no side state"):
+        characterise.slew_cover([], 0)
+
+
+def grid_of(rise, fall, delay=0.05):
+    return [[EdgeResult(delay=[delay, delay], slew=[rise, fall], energy=[0.001, 0.001])
+             for _ in characterise.LOADS] for _ in characterise.SLEWS]
+
+
+@pytest.mark.parametrize("picked, other", [
+    ((0.040, 0.030), (0.030, 0.040)),
+    ((0.030, 0.040), (0.040, 0.030)),
+    ((0.030, 0.030), (0.040, 0.040)),
+    ((0.040, 0.040), (0.030, 0.030)),
+])
+def test_table_takes_the_greater_slew_of_the_grids(picked, other):
+    arc = characterise.Arc("Y", "A0", "positive_unate", "", [])
+    tables = characterise.assemble(arc, [grid_of(*picked, delay=0.05), grid_of(*other, delay=0.04)])
+    assert tables["timing"]["rise_transition"].values[3][3] == 0.040
+    assert tables["timing"]["fall_transition"].values[0][6] == 0.040
+    assert tables["timing"]["cell_rise"].values[3][3] == 0.05
+
+
+@pytest.mark.parametrize("cover, grids, expected", [
+    ([(0.040, 0.030)], [(0.040, 0.030), (0.044, 0.030)], 0.1),
+    ([(0.040, 0.030)], [(0.044, 0.030), (0.040, 0.030)], 0.1),
+    ([(0.040, 0.030)], [(0.040, 0.030), (0.040, 0.033)], 0.1),
+    ([(0.040, 0.030), (0.044, 0.033)], [(0.040, 0.030), (0.044, 0.033)], 0.0),
+])
+def test_shortfall(cover, grids, expected):
+    found = characterise.shortfall([grid_of(*c) for c in cover], [grid_of(*g) for g in grids])
+    assert found == pytest.approx(expected)
+
+
+def test_shortfall_of_no_grid_fails():
+    with pytest.raises(CharacteriseError, match="no grid"):
+        characterise.shortfall([], [grid_of(0.04, 0.03)])
 
 
 @pytest.mark.parametrize("charges, expected", [
@@ -209,12 +322,21 @@ def test_energy_leaves_out_leakage_and_the_loads_charge():
 
 
 def test_area_from_lef(tmp_path):
-    assert characterise.lef_area(SIZE) == pytest.approx(5.4432)
+    assert characterise.lef_area(SIZE, "case_inv") == pytest.approx(5.4432)
     (tmp_path / "bad.lef").write_text("MACRO case_inv\n  SIZE 1.44 ;\nEND case_inv\n")
     with pytest.raises(CharacteriseError, match="no SIZE"):
-        characterise.lef_area(tmp_path / "bad.lef")
+        characterise.lef_area(tmp_path / "bad.lef", "case_inv")
+    with pytest.raises(CharacteriseError, match="no MACRO case_buf"):
+        characterise.lef_area(SIZE, "case_buf")
     with pytest.raises(CharacteriseError, match="no LEF"):
-        characterise.lef_area(tmp_path / "none.lef")
+        characterise.lef_area(tmp_path / "none.lef", "case_inv")
+
+
+def test_area_of_a_kit_cell_from_the_kit_lef():
+    # SIZE 4.8 BY 3.78 in the kit's LEF, the figure of README section 10.2
+    lef = characterise.kit_lef(spice.KIT, ["sg13g2_mux2_1"])
+    assert characterise.lef_area(lef, "sg13g2_mux2_1") == pytest.approx(18.144)
+    assert characterise.lef_area(lef, "sg13g2_mux4_1") > characterise.lef_area(lef, "sg13g2_mux2_1")
 
 
 def test_pin_charge_over_swing():
@@ -237,18 +359,18 @@ def test_unparsed_measurement_line(lines, message):
 # Failures write no Liberty
 # ---------------------------------------------------------------------------
 
-def run_case(tmp_path, extracted, cells=("case_inv",)):
-    out = tmp_path / "lib"
+def run_case(tmp_path, extracted, cells=("case_inv",), workers=1, out="lib"):
+    out = tmp_path / out
     status = characterise.main([*cells, "--corner", "tt", "--extracted", str(extracted),
                                 "--out", str(out), "--work", str(tmp_path / "work"),
-                                "--workers", "1"])
+                                "--workers", str(workers)])
     return status, out
 
 
 @pytest.fixture
 def inverter_case(monkeypatch):
     monkeypatch.setitem(characterise.DESIGNS, "case_inv", INVERTING)
-    monkeypatch.setattr(characterise, "lef_area", lambda path: 5.4432)
+    monkeypatch.setattr(characterise, "lef_area", lambda path, cell: 5.4432)
 
 
 def test_missing_netlist_writes_no_liberty(tmp_path, inverter_case):
@@ -329,6 +451,12 @@ def test_inverter_grid_to_liberty(tmp_path, inverter_case, monkeypatch):
     assert all(r > f > 0 for r, f in zip(rise[0], fall[0]))
     assert rise[0][1] > 2 * rise[0][0]
 
+    # the same grid split over three processes
+    status, split = run_case(tmp_path, tmp_path, workers=3, out="split")
+    assert status == 0
+    name = "whittle_tt_1p20V_25C.lib"
+    assert (split / name).read_text() == (out / name).read_text()
+
 
 # ---------------------------------------------------------------------------
 # Hand calculations against the committed Liberty
@@ -369,3 +497,189 @@ def test_tmux_delay_against_rc_estimate():
     fall = liberty.values(table("wt_tmux2i_1", "Y", "A0", "cell_fall"))[0][-1]
     assert rise / rise_ns == pytest.approx(1.0, abs=0.15)
     assert fall / fall_ns == pytest.approx(1.0, abs=0.15)
+
+
+# ---------------------------------------------------------------------------
+# Side-state slews through the whole characteriser, with a stand-in ngspice
+# ---------------------------------------------------------------------------
+
+CASE_MUX = Design({"Y": characterise.mux(["S"], ["A0", "A1"], False)}, tree=("S",),
+                  data=("A0", "A1"), kohm=4.0)
+CASE_MUX_NETLIST = (".subckt case_mux Y A0 A1 S VDD VSS\n"
+                    "X0 Y A0 VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                    ".ends case_mux\n")
+
+
+class StandIn:
+    """A session that answers each edge from the levels of A1, as a table says."""
+
+    slews = {}                         # level of A1: (first, second) edge slew in s
+    delays = {0: 50e-12, 1: 45e-12}
+
+    def __init__(self, deck_text, folder, name):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.closed = False
+
+    def send(self, commands):
+        levels, moved, names, tag = {}, None, [], None
+        for command in commands:
+            words = command.split()
+            if command.startswith("alter @v"):
+                pin = command[len("alter @v"):command.index("[")].upper()
+                points = [float(w) for w in command[command.index("= [") + 3:-1].split()]
+                levels[pin] = points[1] > 0
+                if len(points) > 4:
+                    moved = pin
+            elif words[:2] == ["meas", "tran"]:
+                names.append(words[2])
+            elif words[:1] == ["echo"]:
+                tag = words[1]
+            elif words[:2] == ["dc", "vindex"]:
+                count = int(words[3]) + 1
+                rows = ["index leak"] + [f"{k} 1e-9" for k in range(count)]
+                (self.folder / "leakage.txt").write_text("\n".join(rows) + "\n")
+                return []
+        function = characterise.expression(CASE_MUX.functions["Y"])
+        high = function(dict(levels, **{moved: 1}))
+        low = function(dict(levels, **{moved: 0}))
+        slew = self.slews[levels["A1"]] if moved == "A0" else (40e-12, 40e-12)
+        numbers = {"d1": self.delays[levels["A1"]], "d2": self.delays[levels["A1"]],
+                   "t1": slew[0], "t2": slew[1], "y1": 1.2 * high, "y2": 1.2 * low}
+        return [f"{tag} " + " ".join(f"{numbers.get(name, 0.0):g}" for name in names)]
+
+    def close(self):
+        self.closed = True
+
+
+@pytest.mark.parametrize("slews", [
+    {0: (40e-12, 30e-12), 1: (30e-12, 40e-12)},
+    {0: (30e-12, 40e-12), 1: (40e-12, 30e-12)},
+    {0: (30e-12, 30e-12), 1: (40e-12, 40e-12)},
+    {0: (40e-12, 40e-12), 1: (30e-12, 30e-12)},
+])
+def test_table_covers_the_slew_of_both_side_states(tmp_path, monkeypatch, slews):
+    # A1 = 0 has the greater delay in every case, so its grid gives the delays
+    monkeypatch.setattr(characterise, "Session", StandIn)
+    monkeypatch.setattr(StandIn, "slews", slews)
+    monkeypatch.setattr(characterise, "SLEWS", [0.0186, 0.3294])
+    monkeypatch.setattr(characterise, "LOADS", [0.001, 0.0648])
+    (tmp_path / "case_mux.spice").write_text(CASE_MUX_NETLIST)
+    lef = tmp_path / "case_mux.lef"
+    lef.write_text(SIZE.read_text().replace("case_inv", "case_mux"))
+
+    cell = characterise.characterise("case_mux", TT, tmp_path / "case_mux.spice", lef,
+                                     tmp_path / "work", design=CASE_MUX)
+    timing = next(t for t in next(p for p in cell.pins if p.name == "Y").timings
+                  if t.related == "A0")
+    for kind in ("rise_transition", "fall_transition"):
+        assert timing.tables[kind].values == [[pytest.approx(0.040)] * 2] * 2
+    assert timing.tables["cell_rise"].values == [[pytest.approx(0.050)] * 2] * 2
+
+
+# ---------------------------------------------------------------------------
+# Shared runs
+# ---------------------------------------------------------------------------
+
+def test_a_failed_run_stops_the_runs_after_it(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "Session", StandIn)
+    runner = characterise.Runner(1)
+    ran = []
+
+    def call(number):
+        def run(session):
+            if number == 1:
+                raise CharacteriseError("case run failed")
+            ran.append(number)
+        return run
+
+    tasks = [(("case", "tt", "grid"), "", tmp_path, "case", "grid", call(k)) for k in range(4)]
+    with pytest.raises(CharacteriseError, match="case run failed"):
+        runner.map(tasks)
+    with pytest.raises(CharacteriseError, match="another run failed"):
+        runner.map(tasks[2:])
+    runner.shutdown()
+    assert ran == [0]
+
+
+# ---------------------------------------------------------------------------
+# Kit cells
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--kit", "nokit", "sg13g2_mux2_1"],          "kit nokit is not under PDK_ROOT"),
+    (["--kit", spice.KIT, "sg13g2_mux16_1"],       f"kit {spice.KIT} has no cell sg13g2_mux16_1"),
+    (["--kit", spice.KIT, "sg13g2_nand2_1"],       "no design entry for kit cell sg13g2_nand2_1"),
+])
+def test_kit_run_that_cannot_start(tmp_path, capsys, arguments, message):
+    status = characterise.main([*arguments, "--out", str(tmp_path / "kit"),
+                                "--work", str(tmp_path / "work")])
+    assert status == 2 and message in capsys.readouterr().err
+    assert not (tmp_path / "kit").exists()
+
+
+def test_kit_whose_models_the_characteriser_does_not_run(tmp_path, monkeypatch):
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(CharacteriseError, match=f"runs the models of {spice.KIT} only"):
+        characterise.kit_lef("nokit", ["sg13g2_mux2_1"])
+
+
+def test_kit_library_is_never_the_whittle_library(tmp_path):
+    text = liberty.write(characterise.library(TT, [], kit=spice.KIT), characterise.GENERATOR)
+    assert "library (sg13g2_tt)" in text and "never part of their library" in text
+
+
+# ---------------------------------------------------------------------------
+# sg13g2_mux2_1 against plain transients
+# ---------------------------------------------------------------------------
+
+KIT_NETLISTS = ROOT / "build" / "extracted"
+
+
+def plain_slews(tmp_path, netlist, a1, slew_ns, load_pf):
+    """Rise and fall slew of X while A0 rises and falls, from a batch deck of its own."""
+    ramp = slew_ns / 0.6 * 1e-9
+    models = spice.kit()[1]
+    deck = "\n".join([
+        f"plain transient of sg13g2_mux2_1, A1 = {a1}",
+        f".lib {models / 'cornerMOSlv.lib'} mos_tt",
+        ".temp 25",
+        f".include {netlist}",
+        "x1 x a0 a1 s vdd vss sg13g2_mux2_1",
+        "vvdd vdd 0 1.2",
+        "vvss vss 0 0",
+        "vs s 0 0",
+        f"va1 a1 0 {1.2 * a1:g}",
+        f"va0 a0 0 pwl(0 0 100p 0 {100e-12 + ramp:.6g} 1.2 1100p 1.2 {1100e-12 + ramp:.6g} 0)",
+        f"cx x 0 {load_pf}p",
+        ".tran 0.1p 2.2n 0 1p",
+        ".meas tran rise trig v(x) val=0.24 rise=1 targ v(x) val=0.96 rise=1",
+        ".meas tran fall trig v(x) val=0.96 fall=1 targ v(x) val=0.24 fall=1",
+        ".end", ""])
+    log = spice.run(deck, tmp_path / f"plain{a1}", "plain")
+    found = {name: float(value) * 1e9 for name, value in
+             re.findall(r"^(rise|fall)\s*=\s*([-+\d.eE]+)", log, re.M)}
+    assert sorted(found) == ["fall", "rise"], "the plain deck measured no slew"
+    return found["rise"], found["fall"]
+
+
+def test_kit_mux2_data_arc_covers_both_side_states(tmp_path, monkeypatch):
+    # The whole cell runs at the one grid point
+    slew, load = 0.0186, 0.001
+    monkeypatch.setattr(characterise, "SLEWS", [slew])
+    monkeypatch.setattr(characterise, "LOADS", [load])
+    netlist = KIT_NETLISTS / "sg13g2_mux2_1.spice"
+    lef = characterise.kit_lef(spice.KIT, ["sg13g2_mux2_1"])
+    cell = characterise.characterise("sg13g2_mux2_1", TT, netlist, lef, tmp_path / "work",
+                                     design=characterise.KIT_DESIGNS["sg13g2_mux2_1"])
+    timing = next(t for t in next(p for p in cell.pins if p.name == "X").timings
+                  if t.related == "A0")
+    table = [timing.tables[f"{edge}_transition"].values[0][0] for edge in ("rise", "fall")]
+
+    plain = [plain_slews(tmp_path, netlist, a1, slew, load) for a1 in (0, 1)]
+    assert abs(plain[1][0] / plain[0][0] - 1) > 0.05, "the A1 states no longer differ in slew"
+    for edge in (0, 1):
+        worst = max(state[edge] for state in plain)
+        assert all(table[edge] >= 0.98 * state[edge] for state in plain)
+        assert table[edge] <= 1.02 * worst

@@ -7,9 +7,11 @@ import argparse
 import itertools
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -22,6 +24,8 @@ ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "python -m whittle.characterise"
 LIB_FILES = {"tt": "lib/whittle_tt_1p20V_25C.lib",
              "ss": "lib/whittle_ss_1p08V_125C.lib"}
+KIT_LEF   = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+KIT_LIB   = "sg13g2_{corner}.lib"
 
 # Kit grid, architecture section 5
 SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]        # ns, 20% to 80%
@@ -35,6 +39,7 @@ START         = 0.1                    # ns, first edge
 SETTLE        = 8                      # time constants after each edge
 SETTLED       = 0.02                   # share of VDD from the rail at each window's end
 PASS_MAX_LOAD = 0.0234                 # pF, see doc/design_review.rst case 1
+COVER_GAP     = 0.02                   # share by which a class's probe slew may pass the grids'
 DRIVER        = "sg13g2_inv_1"         # drives the data pins for the select-arc margin
 
 # Looser than signoff's own runs, so that both corners fit the time budget
@@ -56,6 +61,8 @@ class Design:
     passes:    tuple = ()              # outputs charged through TGs from the data inputs
     kohm:      float = 6.0             # output resistance for the settling time
     method:    str = "gear"            # ngspice integration
+    tree:      tuple = ()              # selects of a mux tree, from the data side
+    data:      tuple = ()              # data pins of the tree, in select order
 
 
 def mux(selects, data, invert):
@@ -69,15 +76,28 @@ def mux(selects, data, invert):
 
 # Trapezoidal integration needs fewer Newton iterations on wt_tgseg8i_1 for
 # the same error, and rings at the bare TG output of wt_tgmux2_1.
+DATA2 = ("A0", "A1")
+DATA4 = tuple(f"A{k}" for k in range(4))
+DATA8 = tuple(f"A{k}" for k in range(8))
+
 DESIGNS = {
-    "wt_tgmux2_1":  Design({"Y": mux(["S"], ["A0", "A1"], False)},
+    "wt_tgmux2_1":  Design({"Y": mux(["S"], DATA2, False)}, tree=("S",), data=DATA2,
                            pairs={"S": "S_N"}, passes=("Y",), kohm=4.0),
-    "wt_tmux2i_1":  Design({"Y": mux(["S"], ["A0", "A1"], True)},
+    "wt_tmux2i_1":  Design({"Y": mux(["S"], DATA2, True)}, tree=("S",), data=DATA2,
                            pairs={"S": "S_N"}, kohm=6.0),
-    "wt_tgseg8i_1": Design({"Y": mux(["S0", "S1", "S2"], [f"A{k}" for k in range(8)], True)},
+    "wt_tgseg8i_1": Design({"Y": mux(["S0", "S1", "S2"], DATA8, True)},
+                           tree=("S0", "S1", "S2"), data=DATA8,
                            pairs={"S0": "S0_N", "S1": "S1_N", "S2": "S2_N"}, kohm=8.0,
                            method="trap"),
     "wt_selbuf_4":  Design({"S_N": "!A", "S": "A"}, kohm=3.0),
+}
+
+# Kit cells of architecture section 5, for comparison only
+KIT_DESIGNS = {
+    "sg13g2_inv_1":  Design({"Y": "!A"}, kohm=5.0),
+    "sg13g2_mux2_1": Design({"X": mux(["S"], DATA2, False)}, tree=("S",), data=DATA2),
+    "sg13g2_mux4_1": Design({"X": mux(["S0", "S1"], DATA4, False)}, tree=("S0", "S1"),
+                            data=DATA4),
 }
 
 
@@ -149,7 +169,7 @@ class Arc:
     pin:     str                       # a true input
     sense:   str                       # positive_unate, negative_unate
     when:    str                       # empty where the pin has one sense
-    states:  list                      # side states to probe, the pin low
+    states:  list                      # one side state of each class, the pin low
 
 
 def cover(minterms, variables):
@@ -232,9 +252,61 @@ def arcs(design, inputs):
                 if not states:
                     continue
                 cubes = sorted(cover(states, others), key=lambda c: cube_text(c, others))
-                sides = [dict(state, **{pin: 0}) for state in representatives(cubes, others)]
                 found.append(Arc(output, pin, sense, when_text(cubes, others) if split else "",
-                                 sides))
+                                 classes(design, inputs, output, pin, sense)))
+    return found
+
+
+def near(design, pin, state):
+    """Data inputs on an arc's path through the tree or next to it.
+
+    The siblings of each level the arc passes are taken before and after a
+    select edge, because the select moves the nodes above it as well."""
+    tree, data = design.tree, design.data
+    if pin in data:
+        starts, levels = [data.index(pin)], range(len(tree))
+    else:
+        level = tree.index(pin)
+        route = sum(state[name] << k for k, name in enumerate(tree) if name != pin)
+        starts, levels = [route, route | 1 << level], range(level + 1, len(tree))
+    found = {data[start] for start in starts}
+    for start in starts:
+        for level in levels:
+            below = start & ((1 << level) - 1)
+            found.add(data[((start >> level) ^ 1) << level | below])
+    return found - {pin}
+
+
+def classes(design, inputs, output, pin, sense):
+    """One side state, the pin low, for each class of states that moves the output
+    with the sense. States that differ only in inputs away from the path form one
+    class, and in a cell without a tree every state is a class of its own."""
+    function = expression(design.functions[output])
+    others = [name for name in inputs if name != pin]
+    rising = sense == "positive_unate"
+
+    def moves(state):
+        low, high = function(dict(state, **{pin: 0})), function(dict(state, **{pin: 1}))
+        return low != high and high == rising
+
+    if design.tree:
+        selects = [name for name in design.tree if name != pin]
+        candidates = []
+        for levels in itertools.product((0, 1), repeat=len(selects)):
+            routing = dict(zip(selects, levels))
+            free = [name for name in others if name in near(design, pin, routing)]
+            for values in itertools.product((0, 1), repeat=len(free)):
+                candidates.append(dict({name: 0 for name in others}, **routing,
+                                       **dict(zip(free, values))))
+    else:
+        candidates = [dict(zip(others, levels))
+                      for levels in itertools.product((0, 1), repeat=len(others))]
+
+    found = []
+    for state in candidates:
+        state = {name: state[name] if name != pin else 0 for name in inputs}
+        if moves(state) and state not in found:
+            found.append(state)
     return found
 
 
@@ -264,6 +336,20 @@ def slowest(delays):
     return best
 
 
+def slew_cover(slews, first):
+    """Classes to run a grid for: first, then on each edge the class of the greatest
+    slew where it passes the chosen ones' by more than COVER_GAP, the first of equals."""
+    if not slews:
+        raise CharacteriseError("no side state to choose from")
+    chosen = [first]
+    for edge in (0, 1):
+        covered = max(slews[index][edge] for index in chosen)
+        worst = max(range(len(slews)), key=lambda index: (slews[index][edge], -index))
+        if slews[worst][edge] > covered * (1 + COVER_GAP):
+            chosen.append(worst)
+    return chosen
+
+
 # ---------------------------------------------------------------------------
 # Session
 # ---------------------------------------------------------------------------
@@ -286,6 +372,7 @@ class Session:
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         text=True, bufsize=1)
         self.count = 0
+        self.closed = False
         self.send(["set num_threads=1"])
 
     def send(self, commands):
@@ -315,6 +402,9 @@ class Session:
         return lines
 
     def close(self):
+        if self.closed:
+            return
+        self.closed = True
         if self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")
@@ -323,6 +413,69 @@ class Session:
                 pass
             self.process.wait()
         self.log.close()
+
+
+class Runner:
+    """Runs of several decks shared out over a fixed number of workers.
+
+    Each worker keeps one ngspice session of each deck it has run, so a
+    cell's grid spreads over as many processes as there are workers, and
+    each process loads the models once."""
+
+    def __init__(self, workers):
+        self.pool = ThreadPoolExecutor(max_workers=max(1, workers))
+        self.local = threading.local()
+        self.lock = threading.Lock()
+        self.numbers = itertools.count()
+        self.open = {}                 # deck key: its sessions
+        self.seconds = {}              # (deck key, kind): seconds of runs
+        self.failed = None
+
+    def session(self, key, deck_text, folder, name):
+        if not hasattr(self.local, "sessions"):
+            self.local.sessions, self.local.number = {}, next(self.numbers)
+        found = self.local.sessions.get(key)
+        if found is None or found.closed:
+            found = Session(deck_text, Path(folder) / f"worker{self.local.number}", name)
+            self.local.sessions[key] = found
+            with self.lock:
+                self.open.setdefault(key, []).append(found)
+        return found
+
+    def task(self, key, deck_text, folder, name, kind, call):
+        if self.failed is not None:
+            raise CharacteriseError(f"stopped, because another run failed: {self.failed}")
+        started = time.monotonic()
+        try:
+            result = call(self.session(key, deck_text, folder, name))
+        except Exception as error:
+            self.failed = self.failed or error
+            raise
+        with self.lock:
+            self.seconds[(key, kind)] = (self.seconds.get((key, kind), 0.0)
+                                         + time.monotonic() - started)
+        return result
+
+    def map(self, tasks):
+        """Results of (key, deck, folder, name, kind, call) tasks in order; the first
+        failure cancels the runs not started."""
+        futures = [self.pool.submit(self.task, *task) for task in tasks]
+        try:
+            return [future.result() for future in futures]
+        finally:
+            for future in futures:
+                future.cancel()
+
+    def close(self, key):
+        with self.lock:
+            sessions = self.open.pop(key, [])
+        for session in sessions:
+            session.close()
+
+    def shutdown(self):
+        self.pool.shutdown(wait=True, cancel_futures=True)
+        for key in list(self.open):
+            self.close(key)
 
 
 def values(lines, tag, count):
@@ -504,20 +657,29 @@ def edge_result(edge, numbers, names, windows, design, corner, passes):
 # Characterisation of one cell at one corner
 # ---------------------------------------------------------------------------
 
-def lef_area(path):
+def lef_area(path, cell):
+    """Area of a cell's SIZE in a LEF of one or of many macros."""
     path = Path(path)
     if not path.is_file():
         raise CharacteriseError(f"no LEF {path}")
-    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
+    block = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$",
+                      path.read_text(), re.M | re.S)
+    if block is None:
+        raise CharacteriseError(f"{path} has no MACRO {cell}")
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", block.group(1), re.M)
     if size is None:
-        raise CharacteriseError(f"{path} has no SIZE line")
+        raise CharacteriseError(f"{path} has no SIZE line for {cell}")
     return round(float(size.group(1)) * float(size.group(2)), 6)
 
 
-def characterise(cell, corner, netlist, lef, folder, log=print, driver=None):
-    if cell not in DESIGNS:
+def characterise(cell, corner, netlist, lef, folder, log=print, driver=None, runner=None,
+                 design=None, every=None):
+    """Liberty data of one cell at one corner. Given a dict as every, the grid of
+    every class is run and the tables take all of them in, and every receives,
+    for each arc, the share by which some class's slew passes the cover's."""
+    design = design or DESIGNS.get(cell)
+    if design is None:
         raise CharacteriseError(f"no design entry for {cell} in whittle.characterise")
-    design = DESIGNS[cell]
     try:
         ports = spice.read_ports(netlist, cell)
     except SpiceError as error:
@@ -530,24 +692,39 @@ def characterise(cell, corner, netlist, lef, folder, log=print, driver=None):
     if used - set(true_inputs) or set(true_inputs) - used or not set(outputs) <= set(ports):
         raise CharacteriseError(f"the ports of {netlist} ({' '.join(ports)}) do not fit the "
                                 f"design entry of {cell}")
-    area = lef_area(lef)
+    if design.tree and (set(design.tree) | set(design.data) != set(true_inputs)
+                        or len(design.data) != 2 ** len(design.tree)):
+        raise CharacteriseError(f"the tree of the design entry of {cell} does not hold its "
+                                f"inputs {' '.join(true_inputs)}")
+    area = lef_area(lef, cell)
 
     _, models, _ = spice.kit()
-    session = Session(deck(cell, netlist, ports, inputs, outputs, corner, models, design.method),
-                      folder, cell)
+    if shutil.which("ngspice") is None:
+        raise CharacteriseError("ngspice is not on PATH")
+    own = runner is None
+    runner = runner or Runner(1)
+    grid_key = (cell, corner.name, "grid")
+    grid_deck = deck(cell, netlist, ports, inputs, outputs, corner, models, design.method)
     count = itertools.count()
 
-    def run(edge, inverted=()):
-        tag = f"R{next(count)}"
-        commands, names, windows = edge_commands(edge, design, inputs, corner, design.kohm, tag,
-                                                 inverted)
-        numbers = values(session.send(commands), tag, len(names))
-        try:
-            return edge_result(edge, numbers, names, windows, design, corner, design.passes)
-        except CharacteriseError as error:
-            raise CharacteriseError(f"{cell} at {corner.name}, state "
-                                    f"{' '.join(f'{k}={v}' for k, v in edge.state.items())}, "
-                                    f"slew {edge.slew} ns: {error}") from None
+    def transient(edge, inverted=()):
+        def call(session):
+            tag = f"R{next(count)}"
+            commands, names, windows = edge_commands(edge, design, inputs, corner, design.kohm,
+                                                     tag, inverted)
+            numbers = values(session.send(commands), tag, len(names))
+            try:
+                return edge_result(edge, numbers, names, windows, design, corner,
+                                   design.passes)
+            except CharacteriseError as error:
+                raise CharacteriseError(
+                    f"{cell} at {corner.name}, state "
+                    f"{' '.join(f'{k}={v}' for k, v in edge.state.items())}, "
+                    f"slew {edge.slew} ns: {error}") from None
+        return call
+
+    def task(edge, kind):
+        return (grid_key, grid_deck, folder, cell, kind, transient(edge))
 
     def loads(output, value):
         return {pin: (value if pin == output else PROBE_LOAD) for pin in outputs}
@@ -560,26 +737,69 @@ def characterise(cell, corner, netlist, lef, folder, log=print, driver=None):
                                        min_capacitance=LOADS[0],
                                        max_capacitance=(PASS_MAX_LOAD if output in design.passes
                                                         else LOADS[-1]))
-        charges = {pin: [] for pin in inputs}
-        selected = []                  # pass select arcs with their state and grid
+        found_arcs = arcs(design, true_inputs)
+        quiet = {pin: states[0] for pin in true_inputs
+                 if (states := quiet_states(design, true_inputs, pin))}
 
-        # arcs
-        for arc in arcs(design, true_inputs):
-            probes = []
-            for state in arc.states:
-                result = run(Edge(arc.pin, state, PROBE_SLEW, loads(arc.output, PROBE_LOAD),
-                                  arc.output, arc.sense))
-                probes.append(result.delay)
+        # probes of every class, quiet input edges and the leakage sweep
+        tasks = [task(Edge(arc.pin, state, PROBE_SLEW, loads(arc.output, PROBE_LOAD),
+                           arc.output, arc.sense), "probe")
+                 for arc in found_arcs for state in arc.states]
+        tasks += [task(Edge(pin, state, slew, loads("", PROBE_LOAD)), "quiet")
+                  for pin, state in quiet.items() for slew in PASSIVE_SLEWS]
+        tasks.append(((cell, corner.name, "leakage"),
+                      leakage_deck(cell, netlist, ports, inputs, true_inputs, design, corner,
+                                   models),
+                      folder, f"{cell}_leakage", "leakage",
+                      lambda session: leakage(session, inputs, true_inputs)))
+        done = iter(runner.map(tasks))
+
+        charges = {pin: [] for pin in inputs}
+        covers, counts = [], []
+        for arc in found_arcs:
+            probes = [next(done) for _ in arc.states]
+            for result in probes:
                 charges[arc.pin].append(result.pin)
                 if arc.pin in design.pairs:
                     charges[design.pairs[arc.pin]].append(result.partner)
+            chosen = slew_cover([result.slew for result in probes],
+                                slowest([result.delay for result in probes]))
+            counts.append(len(chosen))
+            if every is not None:
+                chosen += [k for k in range(len(arc.states)) if k not in chosen]
+            covers.append([arc.states[index] for index in chosen])
+        energies = {pin: [next(done).energy for _ in PASSIVE_SLEWS] for pin in quiet}
+        cell_data.leakage = next(done)
 
-            state = arc.states[slowest(probes)]
-            grid = [[run(Edge(arc.pin, state, slew, loads(arc.output, load), arc.output, arc.sense))
-                     for load in LOADS] for slew in SLEWS]
-            tables = assemble(arc, grid)
-            if arc.output in design.passes and arc.pin in design.pairs:
-                selected.append((arc, state, grid))
+        # grids of the covering classes and the select-arc margins
+        tasks = [task(Edge(arc.pin, state, slew, loads(arc.output, load), arc.output, arc.sense),
+                      "grid" if rank == 0 else "cover")
+                 for arc, states in zip(found_arcs, covers) for rank, state in enumerate(states)
+                 for slew in SLEWS for load in LOADS]
+        selected = [k for k, arc in enumerate(found_arcs)
+                    if arc.output in design.passes and arc.pin in design.pairs]
+        if selected:
+            data = [p for p in true_inputs if p not in design.pairs]
+            driver = driver or Path(netlist).parent / f"{DRIVER}.spice"
+            driven = margin_deck(cell, netlist, ports, inputs, outputs, data, corner, models,
+                                 driver)
+            for k in selected:
+                arc = found_arcs[k]
+                edge = Edge(arc.pin, covers[k][0], PROBE_SLEW, loads(arc.output, PASS_MAX_LOAD),
+                            arc.output, arc.sense)
+                tasks.append(((cell, corner.name, "margin"), driven, folder, f"{cell}_margin",
+                              "margin", transient(edge, inverted=data)))
+        done = iter(runner.map(tasks))
+
+        grids = []
+        for arc, states, count in zip(found_arcs, covers, counts):
+            grids.append([[[next(done) for load in LOADS] for slew in SLEWS] for state in states])
+            tables = assemble(arc, grids[-1])
+            name = f"{arc.pin} to {arc.output} {arc.sense} {arc.when or '(any state)'}"
+            if every is not None:
+                every[(cell, corner.name, name)] = shortfall(grids[-1][:count], grids[-1])
+                log(f"{cell} {corner.name}: {name}, cover short by "
+                    f"{every[(cell, corner.name, name)] * 100:.2f}%")
             timing = liberty.Timing(arc.pin, arc.sense, arc.when, tables["timing"])
             power = liberty.Power(arc.pin, arc.when, tables["power"])
             pins[arc.output].timings.append(timing)
@@ -590,18 +810,20 @@ def characterise(cell, corner, netlist, lef, folder, log=print, driver=None):
                 pins[arc.output].timings.append(liberty.Timing(partner, flipped, arc.when,
                                                                tables["timing"]))
                 pins[arc.output].powers.append(liberty.Power(partner, arc.when, tables["power"]))
-            log(f"{cell} {corner.name}: {arc.pin} to {arc.output} {arc.sense} "
-                f"{arc.when or '(any state)'}")
+            log(f"{cell} {corner.name}: {name}, {len(arc.states)} classes, {len(states)} grids")
+
+        if selected:
+            found = []
+            for k in selected:
+                ideal = grids[k][0][SLEWS.index(PROBE_SLEW)][LOADS.index(PASS_MAX_LOAD)]
+                found += [a - b for a, b in zip(next(done).delay, ideal.delay)]
+            cell_data.margin = margin(found)
+            log(f"{cell} {corner.name}: select-arc margin {cell_data.margin * 1e3:.1f} ps")
 
         # input energy in one state where no output moves
-        for pin in true_inputs:
-            states = quiet_states(design, true_inputs, pin)
-            if not states:
-                continue
-            energies = [run(Edge(pin, states[0], slew, loads("", PROBE_LOAD))).energy
-                        for slew in PASSIVE_SLEWS]
-            rises = [e[0] for e in energies]
-            falls = [e[1] for e in energies]
+        for pin, found in energies.items():
+            rises = [e[0] for e in found]
+            falls = [e[1] for e in found]
             tables = {"rise_power": liberty.Table(PASSIVE_SLEWS, [], rises),
                       "fall_power": liberty.Table(PASSIVE_SLEWS, [], falls)}
             pins[pin].powers.append(liberty.Power("", "", tables))
@@ -617,28 +839,12 @@ def characterise(cell, corner, netlist, lef, folder, log=print, driver=None):
             (pins[pin].rise_capacitance, pins[pin].fall_capacitance,
              pins[pin].capacitance) = capacitance(found)
 
-        if design.passes:
-            data = [p for p in true_inputs if p not in design.pairs]
-            driver = driver or Path(netlist).parent / f"{DRIVER}.spice"
-            (Path(folder) / "margin.sp").write_text(
-                margin_deck(cell, netlist, ports, inputs, outputs, data, corner, models, driver))
-            session.send(["source margin.sp"])
-            found = []
-            for arc, state, grid in selected:
-                driven = run(Edge(arc.pin, state, PROBE_SLEW, loads(arc.output, PASS_MAX_LOAD),
-                                  arc.output, arc.sense), inverted=data)
-                ideal = grid[SLEWS.index(PROBE_SLEW)][LOADS.index(PASS_MAX_LOAD)]
-                found += [a - b for a, b in zip(driven.delay, ideal.delay)]
-            cell_data.margin = margin(found)
-            log(f"{cell} {corner.name}: select-arc margin {cell_data.margin * 1e3:.1f} ps")
-
-        cell_data.leakage = leakage(session,
-                                    leakage_deck(cell, netlist, ports, inputs, true_inputs,
-                                                 design, corner, models),
-                                    folder, inputs, true_inputs, corner)
         cell_data.pins = [pins[p] for p in ports if p in pins]
     finally:
-        session.close()
+        for kind in ("grid", "leakage", "margin"):
+            runner.close((cell, corner.name, kind))
+        if own:
+            runner.shutdown()
     return cell_data
 
 
@@ -657,19 +863,34 @@ def margin(differences):
     return max(differences)
 
 
-def assemble(arc, grid):
-    """Timing and energy tables of an arc from the grid of its slowest side state."""
+def assemble(arc, grids):
+    """Timing and energy tables of an arc. Delay and energy come from the first
+    grid, the delay's class, and each slew is the greatest of all the grids."""
     first = "rise" if arc.sense == "positive_unate" else "fall"
     out = {"timing": {}, "power": {}}
     for edge in ("rise", "fall"):
         k = 0 if edge == first else 1
-        delay = [[point.delay[k] for point in row] for row in grid]
-        slew = [[point.slew[k] for point in row] for row in grid]
-        energy = [[point.energy[k] for point in row] for row in grid]
+        delay = [[point.delay[k] for point in row] for row in grids[0]]
+        slew = [[max(grid[i][j].slew[k] for grid in grids) for j in range(len(LOADS))]
+                for i in range(len(SLEWS))]
+        energy = [[point.energy[k] for point in row] for row in grids[0]]
         out["timing"][f"cell_{edge}"] = liberty.Table(SLEWS, LOADS, delay)
         out["timing"][f"{edge}_transition"] = liberty.Table(SLEWS, LOADS, slew)
         out["power"][f"{edge}_power"] = liberty.Table(SLEWS, LOADS, energy)
     return out
+
+
+def shortfall(cover, grids):
+    """The greatest share by which the slew of any grid passes the cover's greatest,
+    over every point and both edges."""
+    if not cover or not grids:
+        raise CharacteriseError("no grid to compare")
+    worst = 0.0
+    for i, j, edge in itertools.product(range(len(SLEWS)), range(len(LOADS)), (0, 1)):
+        covered = max(grid[i][j].slew[edge] for grid in cover)
+        highest = max(grid[i][j].slew[edge] for grid in grids)
+        worst = max(worst, highest / covered - 1)
+    return worst
 
 
 def gray(count):
@@ -707,20 +928,19 @@ def leakage_deck(cell, netlist, ports, inputs, true_inputs, design, corner, mode
     return "\n".join(lines) + "\n"
 
 
-def leakage(session, deck_text, folder, inputs, true_inputs, corner):
-    """Power from all sources in every legal state, in pW, from one DC sweep.
+def leakage(session, inputs, true_inputs):
+    """Power from all sources in every legal state, in pW, from one DC sweep of a
+    session of the leakage deck.
 
     Each point of the sweep starts from the solution of the state before it,
     which differs in one input, so the sweep needs fewer Newton iterations
     than a fresh operating point for every state."""
-    folder = Path(folder)
-    (folder / "leakage.sp").write_text(deck_text)
-    data = folder / "leakage.txt"
+    data = session.folder / "leakage.txt"
     if data.exists():
         data.unlink()
     count = 2 ** len(true_inputs)
     terms = [f"v({node('VDD')})*i(vvdd)"] + [f"v({node(p)})*i(b{node(p)})" for p in inputs]
-    session.send(["source leakage.sp", f"dc vindex 0 {count - 1} 1",
+    session.send([f"dc vindex 0 {count - 1} 1",
                   f"let leak = -({' + '.join(terms)})",
                   "set wr_singlescale", "set wr_vecnames", "wrdata leakage.txt leak"])
 
@@ -748,41 +968,88 @@ def leakage(session, deck_text, folder, inputs, true_inputs, corner):
 # Library files
 # ---------------------------------------------------------------------------
 
-def library(corner, cells):
+def library(corner, cells, kit=None):
+    source = f"{corner.vdd:g} V, {corner.temp:g} C, from the netlists of signoff extract"
+    if kit:
+        return liberty.Library(Path(KIT_LIB.format(corner=corner.name)).stem, corner.process,
+                               corner.vdd, corner.temp,
+                               comment=(f"Cells of kit {kit} at corner {corner.name}: process "
+                                        f"{corner.process}, {source}. For comparison with the "
+                                        f"whittle cells only, never part of their library"),
+                               cells=cells)
     return liberty.Library(Path(LIB_FILES[corner.name]).stem, corner.process, corner.vdd,
                            corner.temp,
-                           comment=(f"Corner {corner.name}: process {corner.process}, "
-                                    f"{corner.vdd:g} V, {corner.temp:g} C, from the netlists "
-                                    f"of signoff extract"),
+                           comment=f"Corner {corner.name}: process {corner.process}, {source}",
                            cells=cells)
 
 
-def run_all(cells, corner_names, extracted, out, work, workers, log=print):
+def kit_lef(kit, cells, environ=None):
+    """The kit's LEF, once each cell is known to it and to the characteriser."""
+    environ = os.environ if environ is None else environ
+    pdk_root = environ.get("PDK_ROOT", "")
+    if not pdk_root:
+        raise CharacteriseError("PDK_ROOT is not set")
+    if not (Path(pdk_root) / kit).is_dir():
+        raise CharacteriseError(f"kit {kit} is not under PDK_ROOT {pdk_root}")
+    if kit != spice.KIT:
+        raise CharacteriseError(f"kit {kit}: the characteriser runs the models of {spice.KIT} only")
+    path = Path(pdk_root) / kit / KIT_LEF
+    if not path.is_file():
+        raise CharacteriseError(f"kit {kit} has no {KIT_LEF}")
+    macros = set(re.findall(r"^\s*MACRO\s+(\S+)", path.read_text(), re.M))
+    for cell in cells:
+        if cell not in macros:
+            raise CharacteriseError(f"kit {kit} has no cell {cell}")
+        if cell not in KIT_DESIGNS:
+            raise CharacteriseError(f"no design entry for kit cell {cell} in whittle.characterise")
+    return path
+
+
+def run_all(cells, corner_names, extracted, out, work, workers, log=print, kit=None,
+            every=None):
     corners = spice.corners()
     unknown = [name for name in corner_names if name not in corners or name not in LIB_FILES]
     if unknown:
         raise CharacteriseError(f"no corner {' '.join(unknown)}")
+    if kit:
+        lef = kit_lef(kit, cells)
+        designs, lefs = KIT_DESIGNS, {cell: lef for cell in cells}
+    else:
+        designs = DESIGNS
+        lefs = {cell: ROOT / "cells" / cell / f"{cell}.lef" for cell in cells}
+    unknown = [cell for cell in cells if cell not in designs]
+    if unknown:
+        raise CharacteriseError(f"no design entry for {' '.join(unknown)} in whittle.characterise")
+
+    # the cell of most inputs first, because its runs set the wall time
     jobs = [(cell, corners[name]) for name in corner_names for cell in cells]
-    # the largest cell first keeps both workers busy
-    jobs.sort(key=lambda job: -len(DESIGNS[job[0]].pairs) if job[0] in DESIGNS else 0)
+    jobs.sort(key=lambda job: -len(names(" ".join(designs[job[0]].functions.values()))))
+    runner = Runner(workers)
 
     def job(item):
         cell, corner = item
         started = time.monotonic()
-        data = characterise(cell, corner, Path(extracted) / f"{cell}.spice",
-                            ROOT / "cells" / cell / f"{cell}.lef",
-                            Path(work) / corner.name / cell, log)
-        log(f"{cell} {corner.name}: {time.monotonic() - started:.0f} s")
+        data = characterise(cell, corner, Path(extracted) / f"{cell}.spice", lefs[cell],
+                            Path(work) / corner.name / cell, log, runner=runner,
+                            design=designs[cell], every=every)
+        busy = {kind: seconds for (key, kind), seconds in runner.seconds.items()
+                if key[:2] == (cell, corner.name)}
+        log(f"{cell} {corner.name}: {time.monotonic() - started:.0f} s, ngspice "
+            + ", ".join(f"{kind} {seconds:.0f} s" for kind, seconds in sorted(busy.items())))
         return item, data
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        done = dict(pool.map(job, jobs))
+    try:
+        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+            done = dict(pool.map(job, jobs))
+    finally:
+        runner.shutdown()
 
     written = []
     for name in corner_names:
         corner = corners[name]
-        text = liberty.write(library(corner, [done[(cell, corner)] for cell in cells]), GENERATOR)
-        path = Path(out) / Path(LIB_FILES[name]).name
+        text = liberty.write(library(corner, [done[(cell, corner)] for cell in cells], kit),
+                             GENERATOR)
+        path = Path(out) / (KIT_LIB.format(corner=name) if kit else Path(LIB_FILES[name]).name)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         written.append(path)
@@ -795,25 +1062,37 @@ def run_all(cells, corner_names, extracted, out, work, workers, log=print):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
-    parser.add_argument("cells", nargs="*", default=list(DESIGNS))
+    parser.add_argument("cells", nargs="*",
+                        help="cells; default every library cell, or every kit cell with --kit")
+    parser.add_argument("--kit", help="characterise cells of this kit, for comparison only")
     parser.add_argument("--corner", action="append", dest="corners",
                         help="corner name, repeated; default every corner of lib/")
     parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
     parser.add_argument("--out", default=str(ROOT / "build" / "lib"))
     parser.add_argument("--work", default=str(ROOT / "build" / "characterise"))
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--every-class", action="store_true",
+                        help="run the grid of every class and report how far the cover falls short")
     args = parser.parse_args(argv)
+    cells = args.cells or list(KIT_DESIGNS if args.kit else DESIGNS)
+    every = {} if args.every_class else None
 
     started = time.monotonic()
     try:
-        written = run_all(args.cells, args.corners or list(LIB_FILES), args.extracted,
-                          args.out, args.work, max(1, args.workers))
+        written = run_all(cells, args.corners or list(LIB_FILES), args.extracted, args.out,
+                          args.work, max(1, args.workers), kit=args.kit, every=every)
     except (CharacteriseError, SpiceError, liberty.LibertyError) as error:
         print(f"characterise: error: {error}", file=sys.stderr)
         return 2
     for path in written:
         print(f"wrote {path}")
-    print(f"characterise: {time.monotonic() - started:.0f} s")
+    if every:
+        (cell, corner, name), gap = max(every.items(), key=lambda item: (item[1], item[0]))
+        print(f"characterise: the cover falls short of every class by at most "
+              f"{gap * 100:.2f}%, {cell} at {corner}, {name}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"characterise: {time.monotonic() - started:.0f} s, ngspice CPU "
+          f"{used.ru_utime + used.ru_stime:.0f} s")
     return 0
 
 
