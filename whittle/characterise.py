@@ -705,11 +705,11 @@ def characterise(cell, corner, netlist, lef, folder, log=print, driver=None, run
     runner = runner or Runner(1)
     grid_key = (cell, corner.name, "grid")
     grid_deck = deck(cell, netlist, ports, inputs, outputs, corner, models, design.method)
-    count = itertools.count()
+    tags = itertools.count()
 
     def transient(edge, inverted=()):
         def call(session):
-            tag = f"R{next(count)}"
+            tag = f"R{next(tags)}"
             commands, names, windows = edge_commands(edge, design, inputs, corner, design.kohm,
                                                      tag, inverted)
             numbers = values(session.send(commands), tag, len(names))
@@ -792,12 +792,12 @@ def characterise(cell, corner, netlist, lef, folder, log=print, driver=None, run
         done = iter(runner.map(tasks))
 
         grids = []
-        for arc, states, count in zip(found_arcs, covers, counts):
+        for arc, states, covering in zip(found_arcs, covers, counts):
             grids.append([[[next(done) for load in LOADS] for slew in SLEWS] for state in states])
             tables = assemble(arc, grids[-1])
             name = f"{arc.pin} to {arc.output} {arc.sense} {arc.when or '(any state)'}"
             if every is not None:
-                every[(cell, corner.name, name)] = shortfall(grids[-1][:count], grids[-1])
+                every[(cell, corner.name, name)] = shortfall(grids[-1][:covering], grids[-1])
                 log(f"{cell} {corner.name}: {name}, cover short by "
                     f"{every[(cell, corner.name, name)] * 100:.2f}%")
             timing = liberty.Timing(arc.pin, arc.sense, arc.when, tables["timing"])

@@ -167,7 +167,7 @@ The pads of the cells are drawn as below, in um. Each pad is at least 0.18 um fr
 
 ### 5.1 Characterisation
 
-`python3 -m whittle.characterise` writes the Liberty of the four central cells at both locked corners, lib/whittle_tt_1p20V_25C.lib and lib/whittle_ss_1p08V_125C.lib, from build/extracted/CELL.spice, the netlists that `signoff extract` writes. It runs one ngspice process for each cell and corner with one thread, loads the kit's cornerMOSlv.lib and .spiceinit, and drives the session through a pipe, so the whole grid of a cell runs in that one process. Corners, supplies and temperatures are read from the locked signoff/whittle.limits.toml. The tables follow the kit's Liberty, as listed below.
+`python3 -m whittle.characterise` writes the Liberty of the four central cells at both locked corners, lib/whittle_tt_1p20V_25C.lib and lib/whittle_ss_1p08V_125C.lib, from build/extracted/CELL.spice, the netlists that `signoff extract` writes. Its transients are shared out over as many workers as the cores it may use. Each worker keeps one single-thread ngspice session for each cell and corner it has served, with the kit's cornerMOSlv.lib and .spiceinit loaded once, and drives it through a pipe. A cell's grid is thus split over several processes. Corners, supplies and temperatures are read from the locked signoff/whittle.limits.toml. The tables follow the kit's Liberty, as listed below.
 
 | item | value |
 |---|---|
@@ -179,9 +179,25 @@ The pads of the cells are drawn as below, in um. Each pad is at least 0.18 um fr
 | input | a straight ramp from an ideal source, rising and then falling in one transient |
 | ngspice options | method=gear, trap for wt_tgseg8i_1, reltol=2e-3, trtol=0.5, chgtol=1e-16 |
 
-Each cell's Boolean function gives its arcs. A data pin has one sense and a timing group without a when. A select pin of a mux has two senses, and each gets a group whose when lists the routings of that sense, for example `!A0&A1` for S of wt_tgmux2_1. The characteriser simulates each group at slew 0.3294 ns and 1 fF in one side state for each term of its when, plus one more where the group has a single term, and runs the grid in the state of the greatest sum of rising and falling delay. The complement pin of a pair switches against its partner at the same instant, so its arcs reuse the partner's transients with the sense reversed, as the review case on select arcs requires (doc/design_review.rst, section 2).
+Each cell's Boolean function gives its arcs. A data pin has one sense and a timing group without a when. A select pin of a mux has two senses, and each gets a group whose when lists the routings of that sense, for example `!A0&A1` for S of wt_tgmux2_1. The complement pin of a pair switches against its partner at the same instant, so its arcs reuse the partner's transients with the sense reversed, as the review case on select arcs requires (doc/design_review.rst, section 2).
 
-The options are looser than signoff's own, and wt_tgseg8i_1 integrates by the trapezoidal rule, which needed fewer Newton iterations than gear integration for the same error on a sample grid of that cell, so that both corners come closer to the time of section 10.6. That sample run was not kept. The bare TG output of wt_tgmux2_1 rings under the trapezoidal rule, so the other cells keep gear integration.
+The side states of a group fall into classes. In a mux cell, two states are of one class when they differ only in inputs whose nodes are neither on the arc's path through the tree nor next to it. A data arc has one sibling input or node at each level it passes. A select arc passes the levels from its own to the output, and each sibling above its own level is taken before and after the edge, because the select moves it too. A cell without a tree has one class for each side state. The classes of each group are listed below.
+
+| cell | group | classes | inputs that set the class |
+|---|---|---|---|
+| wt_tgmux2_1, wt_tmux2i_1 | A0, A1 | 2 | the other data pin |
+| wt_tgmux2_1, wt_tmux2i_1 | S, each sense | 1 | |
+| wt_tgseg8i_1 | A0 to A7 | 8 | the sibling at each of the three levels |
+| wt_tgseg8i_1 | S0, each sense | 64 | four routings, and two data pins for each of the two levels above |
+| wt_tgseg8i_1 | S1, each sense | 16 | four routings, and two data pins for the level above |
+| wt_tgseg8i_1 | S2, each sense | 4 | four routings |
+| wt_selbuf_4 | A to S, A to S_N | 1 | |
+
+Each class is simulated at 0.3294 ns and 1 fF in one state, with the inputs away from the path low. The grid runs in the class of the greatest sum of rising and falling delay, which gives the delay and energy tables. On each edge, the class of the greatest slew gets a grid of its own where its slew passes that of the grids already chosen by more than 2%, so a group runs one to three grids. Each transition table takes the greatest slew of its group's grids at every point. `make classes` runs the grid of every class instead, and reports for each group the greatest share by which a class's slew passes the cover's at any point (section 10.6).
+
+The options are looser than signoff's own, and wt_tgseg8i_1 integrates by the trapezoidal rule, which needed fewer Newton iterations than gear integration for the same error on a sample grid of that cell. That sample run was not kept. The bare TG output of wt_tgmux2_1 rings under the trapezoidal rule, so the other cells keep gear integration.
+
+Every transient sets all its sources and loads, so its result does not depend on the session it runs in, and a grid split over three processes gives the same Liberty to the last digit as one process (tests/test_characterise.py). The leakage sweep and the select-arc margin run in sessions of their own decks.
 
 The tables keep the kit's seven slews and seven loads. No point is added, because signoff's arcs check compares the tables at their sharpest bends as well as at a grid point and finds every one within its tolerance (section 10.6).
 
@@ -198,15 +214,30 @@ The other figures come from the same session.
 
 A TG data pin's capacitance is therefore taken with its gate on, and takes in the cell's output node and the other gate's diffusion. It does not take in the load beyond the output, because signoff holds every input capacitance within a factor of 1.35 of its own charge over swing with 1 fF on the output. The output of wt_tgmux2_1 carries a max_capacitance of 0.0234 pF, because the tables assume an ideal source behind the TG and the delay that a real driver adds grows with the load (doc/design_review.rst, case 1). For the same reason the characteriser measures a select-arc margin for each cell with a pass output. It runs each select arc again at 0.3294 ns and 0.0234 pF with an extracted sg13g2_inv_1 driving each data pin, and writes the greatest difference from the table as a comment at the head of the cell in the Liberty. The block's timing adds it to the select arcs of those cells (section 7.3).
 
-The command exits 2 and writes no Liberty when a netlist is missing or does not read, when its ports do not fit the cell's entry, when ngspice is missing, reports an error or fails a measurement, when an output line does not parse, or when an output is more than 2% of VDD from its rail at the end of an edge's window.
+The command exits 2 and writes no Liberty when a netlist is missing or does not read, when its ports do not fit the cell's entry, when ngspice is missing, reports an error or fails a measurement, when an output line does not parse, or when an output is more than 2% of VDD from its rail at the end of an edge's window. A failed run stops the runs of every other cell.
 
-### 5.2 Verilog
+### 5.2 Kit cells
+
+`make kit-lib` runs the same characteriser on sg13g2_inv_1, sg13g2_mux2_1 and sg13g2_mux4_1 at tt and ss, from their netlists of `signoff extract`, with areas from the kit's LEF, and writes build/kit/sg13g2_tt.lib and build/kit/sg13g2_ss.lib. Every comparison with the kit cells in the datasheets uses these figures (architecture section 5). The files are never part of the library's Liberty, are not committed and are built outside CI. The kit muxes get the classes of the logical trees of their functions, whatever their circuits, as listed below.
+
+| cell | group | classes |
+|---|---|---|
+| sg13g2_inv_1 | A | 1 |
+| sg13g2_mux2_1 | A0, A1 | 2 |
+| sg13g2_mux2_1 | S, each sense | 1 |
+| sg13g2_mux4_1 | A0 to A3 | 4 |
+| sg13g2_mux4_1 | S0, each sense | 8 |
+| sg13g2_mux4_1 | S1, each sense | 2 |
+
+The command exits 2 and writes nothing when its kit is not under PDK_ROOT or is another kit than ihp-sg13g2, whose models it runs, or when the kit's LEF has no such cell or the characteriser has no entry for it.
+
+### 5.3 Verilog
 
 `python3 -m whittle.verilog` writes cells/CELL/CELL.v from the typical Liberty. The model assigns each output from its Liberty function, and drives it to X while a select pair, a pin PIN with a pin PIN_N, is not complementary. Its specify block holds one path for each timing group, conditioned on the group's when, with the cell_rise and cell_fall values at 0.0966 ns and 0.0234 pF.
 
-### 5.3 Build
+### 5.4 Build
 
-`make` extracts the four cells and sg13g2_inv_1 with `signoff extract` (`make extract`), characterises them (`make lib`) and writes the Verilog (`make verilog`) into build/. `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones, and signoff's rebuilt check holds each pair equal. CI runs the whole build from source on every run. For use in a flow, the Liberty files are the ones section 7 names.
+`make` extracts the four cells and sg13g2_inv_1 with `signoff extract` (`make extract`), characterises them (`make lib`) and writes the Verilog (`make verilog`) into build/. `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones, and signoff's rebuilt check holds each pair equal. CI runs the whole build from source on every run. For use in a flow, the Liberty files are the ones section 7 names. `make kit-lib` (section 5.2) and `make classes` (section 5.1) run outside CI.
 
 ## 6. Checks of the project's own
 
@@ -374,7 +405,7 @@ tests/test_crosscheck.py runs the command on a case in tests/cases/crosscheck/ w
 
 ### 7.5 Simulation of the routed netlist
 
-`make netsim` runs `python3 -m whittle.netsim`, which simulates the routed netlist build/block/mux64.v in Icarus Verilog with the library's models cells/CELL/CELL.v and the kit's Verilog models, and pytest runs it too. It writes its testbench to build/netsim/. The library's models drive Y to X while a select pair is not complementary (section 5.2), so a netlist that ties S_N to S, swaps two select nets or exchanges the nets of one pair cannot pass, as case 3 of the second review requires (doc/design_review.rst, section 2).
+`make netsim` runs `python3 -m whittle.netsim`, which simulates the routed netlist build/block/mux64.v in Icarus Verilog with the library's models cells/CELL/CELL.v and the kit's Verilog models, and pytest runs it too. It writes its testbench to build/netsim/. The library's models drive Y to X while a select pair is not complementary (section 5.3), so a netlist that ties S_N to S, swaps two select nets or exchanges the nets of one pair cannot pass, as case 3 of the second review requires (doc/design_review.rst, section 2).
 
 The testbench holds the block in reset for two cycles, then drives 512 vectors in a fixed order from a fixed seed, one a cycle, changing the inputs at the falling edge of clk. For every value of {s6..s1} and {t2,t1} the vectors hold a one-hot and a one-cold word of d and e, so that no other index can give the expected output, and 384 further vectors are random. At each falling edge, before the inputs change, it checks the items below.
 
@@ -419,7 +450,7 @@ The folders are laid out as below.
 
 ## 9. Tests and faults
 
-`make check` runs pytest on tests/, then the block timing of section 7.3, the timing cross-check of section 7.4 and `signoff run signoff/whittle.toml`. Every stage runs, and any failing fails the check. pytest covers the layout build on good and bad input with the pin rules of section 4.1, the pin directions read from the schematics, the schematic writer against the committed schematics, the views of each cell, the select-pair behaviour of the functional models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1, the drive and area checks of section 6, wt_tgmux2_1 and wt_tmux2i_1 drawn at twice the standard width and passing signoff's drc and lvs and `signoff extract` from a configuration under build/twice/, with wt_tmux2i_1 at four times as a listed miss, and the pin access test of section 7.1 on every library cell and on the cases in tests/cases/pinaccess/. There, case_strap has a pin hemmed in by two straps at minimum spacing and must fail in all 28 placements, and case_pad, the same cell with that pin widened to a pad, must pass. tests/test_block.py, tests/test_timing.py, tests/test_crosscheck.py and tests/test_netsim.py test the checks of the routed block in sections 7.2 to 7.5. tests/test_tree64.py and tests/test_tree64_energy.py test the 64:1 reference bench of section 6.3. tests/test_characterise.py tests the characteriser's functions, arcs and when terms, its pick of the slowest side state with unequal delays in both orders, its settling limit just inside and just past 2%, its energy and charge arithmetic, its picks of pin capacitance and select-arc margin with unequal values in both orders, and its failures on missing and garbled netlists, a missing ngspice, an ngspice error, a failed measurement and unparsed output lines, none of which writes a Liberty. It runs a two by two grid on an inverter from netlist to Liberty, and holds three figures of the committed Liberty to hand calculations, as the table below gives. tests/test_verilog.py tests the Liberty writer and reader, the table lookup at and between grid points and just outside them, and the models.
+`make check` runs pytest on tests/, then the block timing of section 7.3, the timing cross-check of section 7.4 and `signoff run signoff/whittle.toml`. Every stage runs, and any failing fails the check. pytest covers the layout build on good and bad input with the pin rules of section 4.1, the pin directions read from the schematics, the schematic writer against the committed schematics, the views of each cell, the select-pair behaviour of the functional models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1, the drive and area checks of section 6, wt_tgmux2_1 and wt_tmux2i_1 drawn at twice the standard width and passing signoff's drc and lvs and `signoff extract` from a configuration under build/twice/, with wt_tmux2i_1 at four times as a listed miss, and the pin access test of section 7.1 on every library cell and on the cases in tests/cases/pinaccess/. There, case_strap has a pin hemmed in by two straps at minimum spacing and must fail in all 28 placements, and case_pad, the same cell with that pin widened to a pad, must pass. tests/test_block.py, tests/test_timing.py, tests/test_crosscheck.py and tests/test_netsim.py test the checks of the routed block in sections 7.2 to 7.5. tests/test_tree64.py and tests/test_tree64_energy.py test the 64:1 reference bench of section 6.3. tests/test_characterise.py tests the characteriser's functions, arcs, when terms and side-state classes, its pick of the slowest side state with unequal delays in both orders, its slew cover just inside and just past 2% with unequal slews in both orders, its shortfall report, its settling limit just inside and just past 2%, its energy and charge arithmetic, its picks of pin capacitance and select-arc margin with unequal values in both orders, and its failures on missing and garbled netlists, a missing ngspice, an ngspice error, a failed measurement and unparsed output lines, none of which writes a Liberty. A failed run must stop the runs queued after it. A stand-in ngspice gives a two-state mux whose state of greater delay has the greater slew, the smaller slew, or the greater slew on one edge only, and the tables must take the greater slew of each edge in all of them. Kit runs with the kit nokit, a cell the kit lacks and a kit cell without an entry must fail. The tests run a two by two grid on an inverter from netlist to Liberty, in one process and split over three, which must give the same Liberty. They run sg13g2_mux2_1 at the one grid point 0.0186 ns and 1 fF, and its A0 to X transition table must lie within 2% of the greater slew of two plain transients, one for each level of A1, written apart from the characteriser. They also hold three figures of the committed Liberty to hand calculations, as the table below gives. tests/test_verilog.py tests the Liberty writer and reader, the table lookup at and between grid points and just outside them, and the models.
 
 | figure | hand calculation | allowed |
 |---|---|---|
