@@ -637,8 +637,8 @@ def test_kit_library_is_never_the_whittle_library(tmp_path):
 KIT_NETLISTS = ROOT / "build" / "extracted"
 
 
-def plain_slews(tmp_path, netlist, a1, slew_ns, load_pf):
-    """Rise and fall slew of X while A0 rises and falls, from a batch deck of its own."""
+def plain_edges(tmp_path, netlist, a1, slew_ns, load_pf):
+    """Slews and delays of X while A0 rises and falls, from a batch deck of its own."""
     ramp = slew_ns / 0.6 * 1e-9
     models = spice.kit()[1]
     deck = "\n".join([
@@ -656,12 +656,14 @@ def plain_slews(tmp_path, netlist, a1, slew_ns, load_pf):
         ".tran 0.1p 2.2n 0 1p",
         ".meas tran rise trig v(x) val=0.24 rise=1 targ v(x) val=0.96 rise=1",
         ".meas tran fall trig v(x) val=0.96 fall=1 targ v(x) val=0.24 fall=1",
+        ".meas tran up trig v(a0) val=0.6 rise=1 targ v(x) val=0.6 rise=1",
+        ".meas tran down trig v(a0) val=0.6 fall=1 targ v(x) val=0.6 fall=1",
         ".end", ""])
     log = spice.run(deck, tmp_path / f"plain{a1}", "plain")
     found = {name: float(value) * 1e9 for name, value in
-             re.findall(r"^(rise|fall)\s*=\s*([-+\d.eE]+)", log, re.M)}
-    assert sorted(found) == ["fall", "rise"], "the plain deck measured no slew"
-    return found["rise"], found["fall"]
+             re.findall(r"^(rise|fall|up|down)\s*=\s*([-+\d.eE]+)", log, re.M)}
+    assert sorted(found) == ["down", "fall", "rise", "up"], "the plain deck measured no edge"
+    return (found["rise"], found["fall"]), (found["up"], found["down"])
 
 
 def test_kit_mux2_data_arc_covers_both_side_states(tmp_path, monkeypatch):
@@ -676,10 +678,15 @@ def test_kit_mux2_data_arc_covers_both_side_states(tmp_path, monkeypatch):
     timing = next(t for t in next(p for p in cell.pins if p.name == "X").timings
                   if t.related == "A0")
     table = [timing.tables[f"{edge}_transition"].values[0][0] for edge in ("rise", "fall")]
+    delay = [timing.tables[f"cell_{edge}"].values[0][0] for edge in ("rise", "fall")]
 
-    plain = [plain_slews(tmp_path, netlist, a1, slew, load) for a1 in (0, 1)]
-    assert abs(plain[1][0] / plain[0][0] - 1) > 0.05, "the A1 states no longer differ in slew"
+    plain = [plain_edges(tmp_path, netlist, a1, slew, load) for a1 in (0, 1)]
+    slews = [edges[0] for edges in plain]
+    assert abs(slews[1][0] / slews[0][0] - 1) > 0.05, "the A1 states no longer differ in slew"
     for edge in (0, 1):
-        worst = max(state[edge] for state in plain)
-        assert all(table[edge] >= 0.98 * state[edge] for state in plain)
+        worst = max(state[edge] for state in slews)
+        assert all(table[edge] >= 0.98 * state[edge] for state in slews)
         assert table[edge] <= 1.02 * worst
+
+    # the delays are those of one of the two states
+    assert any(all(abs(d / p - 1) < 0.02 for d, p in zip(delay, edges[1])) for edges in plain)

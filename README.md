@@ -450,7 +450,7 @@ The folders are laid out as below.
 
 ## 9. Tests and faults
 
-`make check` runs pytest on tests/, then the block timing of section 7.3, the timing cross-check of section 7.4 and `signoff run signoff/whittle.toml`. Every stage runs, and any failing fails the check. pytest covers the layout build on good and bad input with the pin rules of section 4.1, the pin directions read from the schematics, the schematic writer against the committed schematics, the views of each cell, the select-pair behaviour of the functional models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1, the drive and area checks of section 6, wt_tgmux2_1 and wt_tmux2i_1 drawn at twice the standard width and passing signoff's drc and lvs and `signoff extract` from a configuration under build/twice/, with wt_tmux2i_1 at four times as a listed miss, and the pin access test of section 7.1 on every library cell and on the cases in tests/cases/pinaccess/. There, case_strap has a pin hemmed in by two straps at minimum spacing and must fail in all 28 placements, and case_pad, the same cell with that pin widened to a pad, must pass. tests/test_block.py, tests/test_timing.py, tests/test_crosscheck.py and tests/test_netsim.py test the checks of the routed block in sections 7.2 to 7.5. tests/test_tree64.py and tests/test_tree64_energy.py test the 64:1 reference bench of section 6.3. tests/test_characterise.py tests the characteriser's functions, arcs, when terms and side-state classes, its pick of the slowest side state with unequal delays in both orders, its slew cover just inside and just past 2% with unequal slews in both orders, its shortfall report, its settling limit just inside and just past 2%, its energy and charge arithmetic, its picks of pin capacitance and select-arc margin with unequal values in both orders, and its failures on missing and garbled netlists, a missing ngspice, an ngspice error, a failed measurement and unparsed output lines, none of which writes a Liberty. A failed run must stop the runs queued after it. A stand-in ngspice gives a two-state mux whose state of greater delay has the greater slew, the smaller slew, or the greater slew on one edge only, and the tables must take the greater slew of each edge in all of them. Kit runs with the kit nokit, a cell the kit lacks and a kit cell without an entry must fail. The tests run a two by two grid on an inverter from netlist to Liberty, in one process and split over three, which must give the same Liberty. They run sg13g2_mux2_1 at the one grid point 0.0186 ns and 1 fF, and its A0 to X transition table must lie within 2% of the greater slew of two plain transients, one for each level of A1, written apart from the characteriser. They also hold three figures of the committed Liberty to hand calculations, as the table below gives. tests/test_verilog.py tests the Liberty writer and reader, the table lookup at and between grid points and just outside them, and the models.
+`make check` runs pytest on tests/, then the block timing of section 7.3, the timing cross-check of section 7.4 and `signoff run signoff/whittle.toml`. Every stage runs, and any failing fails the check. pytest covers the layout build on good and bad input with the pin rules of section 4.1, the pin directions read from the schematics, the schematic writer against the committed schematics, the views of each cell, the select-pair behaviour of the functional models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1, the drive and area checks of section 6, wt_tgmux2_1 and wt_tmux2i_1 drawn at twice the standard width and passing signoff's drc and lvs and `signoff extract` from a configuration under build/twice/, with wt_tmux2i_1 at four times as a listed miss, and the pin access test of section 7.1 on every library cell and on the cases in tests/cases/pinaccess/. There, case_strap has a pin hemmed in by two straps at minimum spacing and must fail in all 28 placements, and case_pad, the same cell with that pin widened to a pad, must pass. tests/test_block.py, tests/test_timing.py, tests/test_crosscheck.py and tests/test_netsim.py test the checks of the routed block in sections 7.2 to 7.5. tests/test_tree64.py and tests/test_tree64_energy.py test the 64:1 reference bench of section 6.3. tests/test_characterise.py tests the characteriser's functions, arcs, when terms and side-state classes, its pick of the slowest side state with unequal delays in both orders, its slew cover just inside and just past 2% with unequal slews in both orders, its shortfall report, its settling limit just inside and just past 2%, its energy and charge arithmetic, its picks of pin capacitance and select-arc margin with unequal values in both orders, and its failures on missing and garbled netlists, a missing ngspice, an ngspice error, a failed measurement and unparsed output lines, none of which writes a Liberty. A failed run must stop the runs queued after it. A stand-in ngspice gives a two-state mux whose state of greater delay has the greater slew, the smaller slew, or the greater slew on one edge only, and the tables must take the greater slew of each edge in all of them. Kit runs with the kit nokit, a cell the kit lacks and a kit cell without an entry must fail. The tests run a two by two grid on an inverter from netlist to Liberty, in one process and split over three, which must give the same Liberty. They run sg13g2_mux2_1 at the one grid point 0.0186 ns and 1 fF, and its A0 to X transition table must lie within 2% of the greater slew of two plain transients, one for each level of A1, written apart from the characteriser, and its delays within 2% of those of one of the two. They also hold three figures of the committed Liberty to hand calculations, as the table below gives. tests/test_verilog.py tests the Liberty writer and reader, the table lookup at and between grid points and just outside them, and the models.
 
 | figure | hand calculation | allowed |
 |---|---|---|
@@ -522,16 +522,21 @@ The decks in tests/cases/review/ simulate two cases of the second plan review on
 
 ### 10.6 Characterisation
 
-The figures below come from commit 0966690 on 2026-12-20. The times are those of `python3 -m whittle.characterise --workers 2` under `taskset -c 0,1` on a clean clone, and of the library stage of the CI run of section 10.1 on eight cores. wt_tgseg8i_1 runs about 760 transients and a DC sweep of 2048 states in each corner's single ngspice process, so it sets the time on any number of cores. On two cores the whole run misses the 4 minutes that its issue set, and signoff/pending lists the miss (whittle-tree:characterise:time).
+The times below come from commit 4814a5c on 2026-12-20, on this eight-core machine. The eight-worker run is the characterisation of `make views`, with nothing else running. The two-worker run is `python3 -m whittle.characterise --workers 2` under `taskset -c 0,1`, and the one-worker run is the same command with `--workers 1` under `taskset -c 2`, both started together. The ngspice CPU time is the user and system time of the characteriser's child processes, and the ngspice time by kind is the sum of the runs' own times in the characteriser's log.
 
-| run | wt_tgseg8i_1, tt and ss (s) | all four cells at both corners (s) |
-|---|---|---|
-| two cores | 236, 232 | 286 |
-| eight cores | 202, 199 | 202 |
+| run | wall time (s) | ngspice CPU (s) | probes (s) | delay grids (s) | cover grids (s) | leakage, quiet edges and margin (s) |
+|---|---|---|---|---|---|---|
+| eight workers | 101 | 779 | 113 | 354 | 289 | 42 |
+| two workers on two cores | 403 | 793 | 97 | 366 | 307 | 32 |
+| one worker on one core | 776 | 764 | 93 | 353 | 297 | 31 |
 
-`taskset -c 0,1 make lib` on a clean clone of commit f99e955, where wt_tgseg8i_1 still ran with gear integration, took 289 s on the same day.
+Split over eight and over two processes, the CPU time grew by 2.0% and 3.8% from the one-process run. The four cells take 6.7 minutes on two cores, within the 10 minutes of the architecture's budget for 12 cells, and 1.7 minutes on eight, within its 3 minutes. wt_tgseg8i_1 needs about 85% of the ngspice time. The cover costs its own grids and the probes of the classes it adds, about 370 s of ngspice time, so about 185 s of the two-core run and 45 s of the eight-core run. The earlier characteriser, which ran each cell and corner in one process and took the transition tables from the delay's class, took 286 s on two cores and 202 s on eight on commit 0966690.
 
-signoff's arcs check in that CI run passed all 425 items, among them 24 at the sharpest bends of the tables. Its closest item came to 0.80 of its tolerance, the fall delay of S0_N to Y of wt_tgseg8i_1 at ss with 0.6408 ns and 39 fF. There the table gives 663.7 ps, the delay of the slowest routing, while signoff's sample of side states gave 596.1 to 638.1 ps. The four routings of that arc differ by 10% in delay, and their output slews by up to 17%.
+`python3 -m whittle.characterise --every-class`, the command of `make classes`, runs the grid of every class. With the characteriser of commit a8201f4 and eight workers it took 13.4 minutes and 5936 s of ngspice CPU on 2026-12-20. The cover fell short of every class by at most 2.11%, at S0 to Y of wt_tgseg8i_1 in the negative sense at ss, against the 5% tolerance of signoff's arcs check. The cover's grids of wt_tmux2i_1 and wt_selbuf_4 fell short by nothing, those of wt_tgmux2_1 by at most 0.45%, and the data arcs of wt_tgseg8i_1 by at most 1.0%.
+
+Against the Liberty committed at 592071e, the typical transition tables rose by up to 13% on the data arcs of wt_tmux2i_1 and wt_tgseg8i_1 and by up to 34% on the select arcs of wt_tgseg8i_1. With 64 classes probed instead of four routings, the typical S0 delay tables of wt_tgseg8i_1 rose by up to 8.5%, and the S0 capacitance from 11.41 to 13.60 fF.
+
+`signoff run signoff/whittle.toml --only models,rebuilt` on the Liberty of commit 4814a5c passed all 425 items of the arcs check, among them 24 at the sharpest bends of the tables. Its closest item came to 0.82 of its tolerance, the fall slew of S1 to Y of wt_tgseg8i_1 in the positive sense at tt with 0.174 ns and 23.4 fF. There the table gives 117.1 ps, from a class that signoff's sample of side states did not hold, while the sample gave 103.6 to 112.5 ps.
 
 The select-arc margin of wt_tgmux2_1, written in the Liberty, is 58.3 ps at tt and 79.9 ps at ss. The input capacitances of the Liberty are listed below, in fF.
 
@@ -542,12 +547,14 @@ The select-arc margin of wt_tgmux2_1, written in the Liberty, is 58.3 ps at tt a
 | wt_tmux2i_1 | A0, A1 | 7.82, 7.64 | 7.59, 7.41 |
 | wt_tmux2i_1 | S, S_N | 5.63, 5.62 | 5.38, 5.37 |
 | wt_tgseg8i_1 | A0 to A7 | 19.92 to 24.86 | 19.99 to 24.92 |
-| wt_tgseg8i_1 | S0, S0_N | 11.41, 11.45 | 11.10, 11.14 |
-| wt_tgseg8i_1 | S1, S1_N | 6.64, 6.38 | 6.46, 6.20 |
+| wt_tgseg8i_1 | S0, S0_N | 13.60, 13.55 | 13.18, 13.13 |
+| wt_tgseg8i_1 | S1, S1_N | 7.67, 7.41 | 7.43, 7.18 |
 | wt_tgseg8i_1 | S2, S2_N | 5.64, 5.63 | 5.40, 5.39 |
 | wt_selbuf_4 | A | 12.14 | 11.66 |
 
-The data pins of wt_tgseg8i_1 charge their first-level node, the second-level node and the tri-state gates through two TGs, and A0 to A7 fall from 24.9 to 19.9 fF along the cell. The delays of the main arcs at 0.0966 ns and 0.0234 pF, the point of the Verilog specify delays, are listed below in ps.
+The data pins of wt_tgseg8i_1 charge their first-level node, the second-level node and the tri-state gates through two TGs, and A0 to A7 fall from 24.9 to 19.9 fF along the cell.
+
+The delays of the main arcs at 0.0966 ns and 0.0234 pF, the point of the Verilog specify delays, are listed below in ps, with those of the kit cells beside them. The kit cells' rows come from `make kit-lib` on commit 7cdc088 on 2026-12-20, which took 29 s on eight cores and 225 s of ngspice CPU.
 
 | cell | arc | tt rise, fall | ss rise, fall |
 |---|---|---|---|
@@ -556,10 +563,16 @@ The data pins of wt_tgseg8i_1 charge their first-level node, the second-level no
 | wt_tmux2i_1 | A0 to Y | 141, 110 | 205, 159 |
 | wt_tmux2i_1 | S to Y, when A0&!A1 | 140, 113 | 206, 167 |
 | wt_tgseg8i_1 | A0 to Y | 226, 231 | 347, 358 |
-| wt_tgseg8i_1 | S0 to Y, positive sense | 242, 254 | 369, 387 |
+| wt_tgseg8i_1 | S0 to Y, positive sense | 247, 255 | 378, 388 |
 | wt_tgseg8i_1 | S2 to Y, positive sense | 144, 119 | 214, 177 |
 | wt_selbuf_4 | A to S_N | 70, 66 | 90, 84 |
 | wt_selbuf_4 | A to S | 81, 82 | 112, 114 |
+| sg13g2_inv_1 | A to Y | 116, 102 | 160, 144 |
+| sg13g2_mux2_1 | A0 to X | 172, 191 | 256, 287 |
+| sg13g2_mux2_1 | S to X, when !A0&A1 | 171, 188 | 256, 287 |
+| sg13g2_mux4_1 | A0 to X | 249, 274 | 390, 426 |
+| sg13g2_mux4_1 | S0 to X, positive sense | 245, 278 | 383, 431 |
+| sg13g2_mux4_1 | S1 to X, positive sense | 176, 188 | 263, 285 |
 
 ### 10.7 Routed block
 
