@@ -460,7 +460,7 @@ The folders are laid out as below.
 
 A swapped edge moves each delay of wt_tmux2i_1 by about 40%, and a factor of 2 in any of the three figures falls outside its range. The margin comes out at 0.68 times its estimate, because the driver sits near its rail, where its resistance is below the switching resistance.
 
-signoff plants two faults in a copy of the project. tests/faults/tg_drop_pmos.patch removes one PMOS of a TG from wt_tgmux2_1's layout source, and its LVS must fail. tests/faults/mux2_swap_inputs.patch swaps A0 and A1 of wt_tgmux2_1 in both its schematic and its layout source, so LVS still passes while the transistors disagree with the Verilog, and its logic check must fail.
+signoff plants three faults in a copy of the project. tests/faults/tg_drop_pmos.patch removes one PMOS of a TG from wt_tgmux2_1's layout source, and its LVS must fail. tests/faults/mux2_swap_inputs.patch swaps A0 and A1 of wt_tgmux2_1 in both its schematic and its layout source, so LVS still passes while the transistors disagree with the Verilog, and its logic check must fail. tests/faults/cover_delay_class_only.patch makes the characteriser's slew cover keep the class of the greatest delay alone, so each transition table comes from that class, and the side-state tests of tests/test_characterise.py must fail, among them the test of sg13g2_mux2_1 against plain transients.
 
 ## 10. Measured figures
 
