@@ -11,7 +11,7 @@ import subprocess
 
 import pytest
 
-from whittle import crosscheck, spice
+from whittle import crosscheck, liberty, spice
 from whittle.crosscheck import CrosscheckError, Delay, Event, Route
 from whittle.spice import ROOT
 
@@ -190,14 +190,15 @@ def test_case_prints_one_row_per_edge(case):
 
 def test_select_load_against_hand_sum(case):
     # sel[1] of the case SPEF holds 2 + 8 + 6 + 2 fF to ground and 2 fF coupled
-    # to sel_n[1], and drives S0 of one wt_tgseg8i_1, 11.41 fF in the Liberty
-    # at tt, so the hand sum is 31.41 fF. STA adds the same figures. ngspice's
-    # charge over swing sees the pin's own charge, which the Liberty takes with
-    # S0_N switching at the same instant, so it is held to 0.75 to 1.25 of it.
-    # A lost pin, 11.41 fF, or a SPEF read in fF instead of pF falls outside.
+    # to sel_n[1], and drives S0 of one wt_tgseg8i_1, whose capacitance the hand
+    # sum takes from the committed typical Liberty. STA adds the same figures.
+    # ngspice's charge over swing sees the pin's own charge, which the Liberty
+    # takes with S0_N switching at the same instant, so it is held to 0.75 to
+    # 1.25 of it. A lost pin or a SPEF read in fF instead of pF falls outside.
     status, out, err, _ = case
     assert status == 0, err
-    hand = 20.0 + 11.41
+    pin = liberty.read(crosscheck.LIBRARY_LIBERTY).one("cell", "wt_tgseg8i_1").one("pin", "S0")
+    hand = 20.0 + float(pin.attributes["capacitance"]) * 1e3
     line = re.search(r"^  sel\[1\]: STA pins ([\d.]+) fF and wire ([\d.]+) fF, ngspice charge "
                      r"over swing ([\d.]+) fF with A rising, ([\d.]+) fF with A falling$", out, re.M)
     assert line, out

@@ -74,12 +74,12 @@ def mux(selects, data, invert):
     return f"!({body})" if invert else body
 
 
-# Trapezoidal integration needs fewer Newton iterations on wt_tgseg8i_1 for
-# the same error, and rings at the bare TG output of wt_tgmux2_1.
 DATA2 = ("A0", "A1")
 DATA4 = tuple(f"A{k}" for k in range(4))
 DATA8 = tuple(f"A{k}" for k in range(8))
 
+# Trapezoidal integration needs fewer Newton iterations on wt_tgseg8i_1 for
+# the same error, and rings at the bare TG output of wt_tgmux2_1.
 DESIGNS = {
     "wt_tgmux2_1":  Design({"Y": mux(["S"], DATA2, False)}, tree=("S",), data=DATA2,
                            pairs={"S": "S_N"}, passes=("Y",), kohm=4.0),

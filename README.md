@@ -197,15 +197,15 @@ Each class is simulated at 0.3294 ns and 1 fF in one state, with the inputs away
 
 The options are looser than signoff's own, and wt_tgseg8i_1 integrates by the trapezoidal rule, which needed fewer Newton iterations than gear integration for the same error on a sample grid of that cell. That sample run was not kept. The bare TG output of wt_tgmux2_1 rings under the trapezoidal rule, so the other cells keep gear integration.
 
-Every transient sets all its sources and loads, so its result does not depend on the session it runs in, and a grid split over three processes gives the same Liberty to the last digit as one process (tests/test_characterise.py). The leakage sweep and the select-arc margin run in sessions of their own decks.
+Every transient sets all its sources and loads, so that its result should not depend on the session it runs in. In tests/test_characterise.py an inverter's grid split over three processes must give the same Liberty to the last digit as one process. The leakage sweep and the select-arc margin run in sessions of their own decks.
 
 The tables keep the kit's seven slews and seven loads. No point is added, because signoff's arcs check compares the tables at their sharpest bends as well as at a grid point and finds every one within its tolerance (section 10.6).
 
-The other figures come from the same session.
+The other figures come from the same runs.
 
 | figure | how it is measured |
 |---|---|
-| pin capacitance | the greatest charge over swing of the pin's source over the side-state runs, rising, falling and their mean |
+| pin capacitance | the greatest charge over swing of the pin's source over the probes of every class, rising, falling and their mean |
 | internal energy of an arc | supply energy over each edge's window, less leakage and less C VDD^2 where the supply charges the load |
 | internal energy of an input | the same, at 0.0186 and 2.5074 ns, in one state where no output moves |
 | leakage | power from every source in every legal input state, in one DC sweep whose inputs follow a Gray code |
@@ -401,7 +401,7 @@ The ramp on A lasts STA's slew at A for that edge divided by 0.6, because the Li
 
 The command prints one table and exits 0. It exits 2 when it cannot run, for a missing file or tool, any message from OpenSTA, an ngspice error, a missing 50% crossing, a D that does not move from one rail to the other within 2% of VDD, a line of the SPEF, of OpenSTA's records or of the waveforms that it does not read, or a path net whose wire capacitance in OpenSTA is more than 0.5% from the SPEF's total. `make crosscheck` also extracts sg13g2_dfrbpq_1 with `signoff extract`, and `make check` runs it after the block timing.
 
-tests/test_crosscheck.py runs the command on a case in tests/cases/crosscheck/ with one segment on the select pair, and on the same case with a segment whose output is held high, which must fail without a table. It tests the pick of the worst delay over select edges and patterns with unequal delays in both orders, the edge at D of each select edge and pattern, a D that does not toggle, missing and early crossings, missing and garbled SPEF, records, waveforms and Liberty thresholds, missing netlists and tools, and an ngspice error. One figure is held to a hand sum. sel[1] of the case carries 20 fF in its SPEF and S0 of one wt_tgseg8i_1 11.41 fF (section 10.6), 31.41 fF together. OpenSTA must give the sum within 1%, and ngspice's charge over swing on sel[1] must lie between 0.75 and 1.25 times it, which a lost pin or a SPEF read in the wrong unit falls outside.
+tests/test_crosscheck.py runs the command on a case in tests/cases/crosscheck/ with one segment on the select pair, and on the same case with a segment whose output is held high, which must fail without a table. It tests the pick of the worst delay over select edges and patterns with unequal delays in both orders, the edge at D of each select edge and pattern, a D that does not toggle, missing and early crossings, missing and garbled SPEF, records, waveforms and Liberty thresholds, missing netlists and tools, and an ngspice error. One figure is held to a hand sum. sel[1] of the case carries 20 fF in its SPEF and S0 of one wt_tgseg8i_1 the capacitance of the committed typical Liberty, 13.60 fF at commit 4814a5c (section 10.6). OpenSTA must give the sum within 1%, and ngspice's charge over swing on sel[1] must lie between 0.75 and 1.25 times it, which a lost pin or a SPEF read in the wrong unit falls outside.
 
 ### 7.5 Simulation of the routed netlist
 
