@@ -699,8 +699,6 @@ def characterise(cell, corner, netlist, lef, folder, log=print, driver=None, run
     area = lef_area(lef, cell)
 
     _, models, _ = spice.kit()
-    if shutil.which("ngspice") is None:
-        raise CharacteriseError("ngspice is not on PATH")
     own = runner is None
     runner = runner or Runner(1)
     grid_key = (cell, corner.name, "grid")

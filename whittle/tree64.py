@@ -432,9 +432,8 @@ def run_all(runs, jobs):
             finished = os.wait()
             for one in list(active):
                 if one.process.pid == finished[0]:
-                    one.process.returncode = os.waitstatus_to_exitcode(finished[1])
                     active.remove(one)
-                    _judge(one)
+                    _judge(one, os.waitstatus_to_exitcode(finished[1]))
     except BaseException:
         for one in active:
             one.process.kill()
@@ -444,10 +443,9 @@ def run_all(runs, jobs):
     return runs
 
 
-def _judge(one):
+def _judge(one, status):
     log = one.folder / f"{one.name}.log"
     one.log = log.read_text(errors="replace")
-    status = one.process.returncode
     errors = [line.strip() for line in one.log.splitlines() if ERRORS.search(line)]
     if status < 0:
         one.error = f"ngspice was killed by signal {-status} ({log})"
@@ -604,10 +602,7 @@ def full(out, jobs, chunks, vectors_count, report, from_logs=False):
             log = one.folder / f"{one.name}.log"
             if not log.is_file():
                 raise BenchError(f"the full run in {out} has no log {log}")
-            one.log = log.read_text(errors="replace")
-            errors = [line.strip() for line in one.log.splitlines() if ERRORS.search(line)]
-            if errors:
-                one.error = f"{errors[0]} ({log})"
+            _judge(one, 0)
     else:
         record = {"commit": _run_name(), "date": time.strftime("%Y-%m-%d"), "jobs": jobs,
                   "chunks": chunks, "vectors": vectors_count}
