@@ -523,8 +523,27 @@ def test_energy_deck_pwl_and_measures():
     for column in columns:
         assert all(b > a for a, b in zip(column, column[1:])), column
     assert sorted(re.findall(r"^meas tran (\w+) ", deck, re.M)) == sorted(
-        ["charge", *(f"settled_{k}" for k in range(1, 41))])
+        f"settled_{k}" for k in range(1, 41))
     assert deck.count(" wt_tgseg8i_1\n") == 9
+
+    # The meter integrates vmeas, and the charge is read after the transient
+    lines = deck.splitlines()
+    for line in tree64.charge_meter():
+        assert line in lines[:lines.index(".control")]
+    readout = tree64.charge_readout()
+    tran = next(k for k, line in enumerate(lines) if line.startswith("tran "))
+    assert lines[tran + 1:tran + 1 + len(readout)] == readout
+    assert f" 0 {tree64.ns(tree64.ENERGY_STEP_NS)}" in lines[tran]
+    assert "save v(y) v(qmeter)" in lines[:tran] and ".option trtol" not in deck
+
+
+def test_energy_deck_with_a_truncation_tolerance():
+    vectors, data = tree64.select_vectors(3), tree64.data_pattern()
+    corner = spice.Corner("tt", "tt", VDD, 25.0)
+    deck = tree64.energy_deck(TREES["mixed"], tree_ports(), corner, ["* header"], vectors, data, 0.5, 1)
+    lines = deck.splitlines()
+    assert lines.index(".option trtol=1") < lines.index(".control")
+    assert f"tran {tree64.ns(0.05)} {tree64.ns(30)} 0 {tree64.ns(0.5)}" in lines
 
 
 def test_energy_deck_pwl_of_a_long_chunk():
@@ -586,7 +605,7 @@ def test_plan_energies_chunks(tmp_path, header, count, chunks):
         assert joined == vectors
     names = [one.name for one in plan.runs]
     assert len(set(names)) == len(names)
-    assert names[0] == f"energy_mixed_{count}v_step0.25_0"
+    assert names[0] == f"energy_mixed_{count}v_step{tree64.ENERGY_STEP_NS:g}_0"
     assert all(one.folder == plan.setting.folder / one.name for one in plan.runs)
     assert f".include {CELLS.resolve()}" in plan.runs[0].deck
 
@@ -715,6 +734,10 @@ def test_delay_of_every_tree(bench, monkeypatch, capsys):
         assert (bench / "runs" / "tree64" / "tt" / f"delay_{name}" / f"delay_{name}.log").is_file()
 
 
+def energy_log(name, count, part):
+    return f"energy_{name}_{count}v_step{tree64.ENERGY_STEP_NS:g}_{part}.log"
+
+
 def energy_logs(folder, count, chunks, charges):
     """Logs of each energy run by name, Y settled as the tree gives it."""
     vectors, data = tree64.select_vectors(count), tree64.data_pattern()
@@ -723,12 +746,10 @@ def energy_logs(folder, count, chunks, charges):
     for name, charge in charges.items():
         for part in range(chunks):
             piece = vectors[bounds[part]:bounds[part + 1] + 1]
-            stop = f"{len(piece) - 1}e-08"
-            lines = ["No. of Data Rows : 4000",
-                     f"charge              =  {charge[part]:e} from=  0.000000e+00 to=  {stop}"]
+            lines = ["No. of Data Rows : 4000", f"charge = {charge[part]:e}"]
             for k in range(1, len(piece)):
                 lines.append(f"settled_{k:<12} =  {tree64.tree_output(data, piece[k]) * VDD:e}")
-            (folder / f"energy_{name}_{count}v_step0.25_{part}.log").write_text("\n".join(lines) + "\n")
+            (folder / energy_log(name, count, part)).write_text("\n".join(lines) + "\n")
 
 
 def test_energy_of_two_trees(bench, monkeypatch, capsys):
@@ -743,7 +764,7 @@ def test_energy_of_two_trees(bench, monkeypatch, capsys):
 
 def test_energy_with_y_unsettled(bench, monkeypatch, capsys):
     energy_logs(bench / "logs", 4, 1, {"mixed": (-2e-13,)})
-    log = bench / "logs" / "energy_mixed_4v_step0.25_0.log"
+    log = bench / "logs" / energy_log("mixed", 4, 0)
     lines = log.read_text().splitlines()
     value = float(lines[-1].split("=")[1])
     lines[-1] = f"settled_4      =  {VDD - value:e}"

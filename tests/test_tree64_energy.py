@@ -193,6 +193,52 @@ def measured(tmp_path_factory):
 
 
 # ---------------------------------------------------------------------------
+# Charge meter
+# ---------------------------------------------------------------------------
+
+METER_VDD  = 1.2
+METER_R    = 1e3                       # ohm, in series with the capacitor
+METER_C    = 100e-15                   # F
+METER_LEAK = 1e6                       # ohm, straight across the supply
+METER_STOP = 20.0                      # ns
+
+
+def meter_deck(meter=True):
+    """A supply ramped at 1 ns into an RC and a leak, metered as the bench does."""
+    lines = ["* charge meter against C times V and the leak's integral",
+             f"vmeas vdd 0 pwl(0 0 1n 0 1.05n {METER_VDD:g})",
+             f"rseries vdd a {METER_R:g}",
+             f"cload a 0 {METER_C:g}",
+             f"rleak vdd 0 {METER_LEAK:g}"]
+    if meter:
+        lines += tree64.charge_meter()
+    lines += [".control", "save v(qmeter)",
+              f"tran {tree64.ns(tree64.ENERGY_STEP_NS / 10)} {tree64.ns(METER_STOP)} 0 "
+              f"{tree64.ns(tree64.ENERGY_STEP_NS)}",
+              *tree64.charge_readout(), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_meter_against_hand_count(tmp_path):
+    one = tree64.Run("meter", tmp_path / "meter", meter_deck())
+    tree64.run_all([one], 1)
+    assert not one.error, one.error
+
+    # The capacitor ends charged to VDD, and the leak sees the supply's ramp
+    leak = METER_VDD * (METER_STOP - 1.025) * 1e-9 / METER_LEAK
+    count = -(METER_C * METER_VDD + leak)
+    measured = tree64.read_measures(one.log)["charge"]
+    print(f"meter: {measured * 1e15:.3f} fC, count {count * 1e15:.3f} fC")
+    assert measured == pytest.approx(count, rel=1e-3)
+
+
+def test_meter_readout_without_meter_fails(tmp_path):
+    one = tree64.Run("meter", tmp_path / "meter", meter_deck(meter=False))
+    tree64.run_all([one], 1)
+    assert one.error and "charge" not in tree64.read_measures(one.log)
+
+
+# ---------------------------------------------------------------------------
 # Tests
 # ---------------------------------------------------------------------------
 

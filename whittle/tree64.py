@@ -28,7 +28,8 @@ DELAY_STEP_NS  = 0.01                  # maximum step of the delay runs
 DELAY_FIRST    = 0.2                   # first S1 edge (ns)
 PERIOD_NS      = 10.0                  # 100 MHz select vectors
 LAUNCH_NS      = 0.1                   # select edge after a period starts
-ENERGY_STEP_NS = 0.25                  # maximum step of the energy runs
+ENERGY_STEP_NS = 2.0                   # maximum step of the energy runs
+METER_FARADS   = 1e-12                 # charge meter, 1 V a pC
 ENERGY_CHUNKS  = 4                     # runs a sequence is split into
 VECTORS        = 1000
 SELECT_SEED    = 64                    # select vectors
@@ -330,13 +331,32 @@ def data_pattern(seed=DATA_SEED):
     return tuple(draw.randrange(2) for _ in range(INPUTS))
 
 
-def energy_deck(tree, ports, corner, header, vectors, data, step_ns=ENERGY_STEP_NS):
+def charge_meter(source="vmeas"):
+    """Elements that integrate a source's current into the node qmeter.
+
+    The simulator integrates the meter's capacitor by the same rule as every
+    charge of the circuit, so the meter sums the supply's charge exactly at any
+    step. A trapezoid over the current samples does not, wherever a breakpoint
+    drops the order to backward Euler after a step that rang."""
+    return ["* charge meter",
+            f"fmeter 0 qmeter {source} 1",
+            f"cmeter qmeter 0 {METER_FARADS:g}",
+            ".ic v(qmeter)=0"]
+
+
+def charge_readout():
+    """Control lines that print the meter's last value in C as charge."""
+    return [f"let charge = v(qmeter)[length(v(qmeter)) - 1] * {METER_FARADS:g}", "print charge"]
+
+
+def energy_deck(tree, ports, corner, header, vectors, data, step_ns=ENERGY_STEP_NS, trtol=None):
     """Energy of the measured supply over vectors[1:], starting from vectors[0]."""
     count = len(vectors) - 1
     stop = count * PERIOD_NS
     starts = [k * PERIOD_NS + LAUNCH_NS for k in range(count)]
     lines = [f"* tree64 energy of the {tree.name} tree at {corner.name}, {count} vectors", *header]
     lines += supplies(corner.vdd)
+    lines += charge_meter()
     lines += [f"vdin{k} din{k} 0 {data[k] * corner.vdd:g}" for k in range(INPUTS)]
     for level in range(1, LEVELS + 1):
         levels = [vector[level - 1] for vector in vectors]
@@ -344,9 +364,11 @@ def energy_deck(tree, ports, corner, header, vectors, data, step_ns=ENERGY_STEP_
     lines += fixtures()
     lines.append(f"* {tree.name} tree")
     lines += instances(tree, ports)
-    lines += [".control", "set num_threads=1"]
+    if trtol is not None:
+        lines.append(f".option trtol={trtol:g}")
+    lines += [".control", "set num_threads=1", "save v(y) v(qmeter)"]
     lines.append(f"tran {ns(step_ns / 10)} {ns(stop)} 0 {ns(step_ns)}")
-    lines.append(f"meas tran charge integ i(vmeas) from=0 to={ns(stop)}")
+    lines += charge_readout()
     for k in range(count):
         lines.append(f"meas tran settled_{k + 1} find v(y) at={ns((k + 1) * PERIOD_NS - 0.05)}")
     lines += [".endc", ".end"]
@@ -520,7 +542,7 @@ def plan_delays(setting, names, step_ns=None):
     return Plan(setting, "delay", runs, [(tree.name, None) for tree in trees])
 
 
-def plan_energies(setting, names, vectors, data, chunks=1, step_ns=ENERGY_STEP_NS):
+def plan_energies(setting, names, vectors, data, chunks=1, step_ns=ENERGY_STEP_NS, trtol=None):
     """Runs of each tree's energy, each vector sequence split into chunks."""
     trees = [TREES[name] for name in names]
     header, ports = netlist_ports(setting, trees)
@@ -532,9 +554,10 @@ def plan_energies(setting, names, vectors, data, chunks=1, step_ns=ENERGY_STEP_N
     for tree in trees:
         for part in range(chunks):
             piece = vectors[bounds[part]:bounds[part + 1] + 1]
-            tag = f"energy_{tree.name}_{count}v_step{step_ns:g}_{part}"
+            tolerance = "" if trtol is None else f"_trtol{trtol:g}"
+            tag = f"energy_{tree.name}_{count}v_step{step_ns:g}{tolerance}_{part}"
             runs.append(Run(tag, setting.folder / tag,
-                            energy_deck(tree, ports, setting.corner, header, piece, data, step_ns)))
+                            energy_deck(tree, ports, setting.corner, header, piece, data, step_ns, trtol)))
             parts.append((tree.name, piece))
     return Plan(setting, "energy", runs, parts)
 
@@ -572,6 +595,7 @@ def execute(plans, jobs):
 
 STEP_CHECK_VECTORS = 100
 STEP_CHECK_LIMIT   = 0.01              # architecture section 7
+STEP_CHECK_TRTOL   = 1                 # reference's truncation tolerance, ngspice's default 7
 
 
 def full(out, jobs, chunks, vectors_count, report, from_logs=False):
@@ -592,7 +616,7 @@ def full(out, jobs, chunks, vectors_count, report, from_logs=False):
     plans["step", "delay"] = plan_delays(typical, names, DELAY_STEP_NS / 4)
     plans["step", "energy"] = plan_energies(typical, ["mixed", "kitmux4"], short, data, 1, ENERGY_STEP_NS)
     plans["quarter", "energy"] = plan_energies(typical, ["mixed", "kitmux4"], short, data, 1,
-                                               ENERGY_STEP_NS / 4)
+                                               ENERGY_STEP_NS / 4, STEP_CHECK_TRTOL)
     runs = [one for plan in plans.values() for one in plan.runs]
 
     record_path = Path(out) / "tree64" / "run.json"
@@ -639,12 +663,13 @@ def read_record(path, chunks, vectors_count):
 
 
 def step_checks(results):
-    """(text, passed) of the energy step check against a quarter step."""
+    """(text, passed) of the energy step check against a quarter step and a tight trtol."""
     checks = []
     for name in ("mixed", "kitmux4"):
         coarse, fine = results["step", "energy"][name], results["quarter", "energy"][name]
         change = abs(coarse - fine) / fine
-        checks.append((f"{name} energy moves {100 * change:.2f}% at a quarter step", change <= STEP_CHECK_LIMIT))
+        checks.append((f"{name} energy moves {100 * change:.2f}% at a quarter step and trtol {STEP_CHECK_TRTOL:g}",
+                       change <= STEP_CHECK_LIMIT))
     return checks
 
 
@@ -694,8 +719,9 @@ def report_text(results, record):
              "------------",
              "",
              f"The energy of the mixed and kitmux4 trees over the first {STEP_CHECK_VECTORS} vectors at tt "
-             f"was run again at a quarter of the maximum step, and must agree within "
-             f"{STEP_CHECK_LIMIT:.0%}. The delays at tt were run again at a quarter of theirs.",
+             f"was run again at a quarter of the maximum step and with ngspice's truncation tolerance "
+             f"trtol at {STEP_CHECK_TRTOL:g} in place of its default 7, and must agree within "
+             f"{STEP_CHECK_LIMIT:.0%}. The delays at tt were run again at a quarter of their step.",
              "",
              *_table(["figure", "at the step", "at a quarter step", "change (%)"],
                      [[f"energy, {name} (fJ)", f"{results['step', 'energy'][name] * 1e15:.2f}",
