@@ -286,9 +286,11 @@ The two signoff benches of signoff/whittle.toml call the module as commands. Eac
 
 tree64 holds S2 to S6 low and runs two transients per tree, one for each data pattern that makes Y follow S1 (d0, d1 = 0, 1 and 1, 0). In each, S1 rises and then falls, and the delay is taken from the 50% crossing of S1, the true select net at the tree, to the first 50% crossing of Y. Y is read before each edge and at the end of its window, and both levels must lie within 10% of VDD of the rails that the tree's function gives. The figure is the worst of the four edges. An edge where Y does not toggle, a failed measurement, an ngspice error and a run that ngspice did not finish all make the command exit 1 and print no delay. Each window is 1.5 ns at tt and 2.5 ns at ss, at a maximum step of 10 ps.
 
-tree64_energy drives 1000 select vectors at 100 MHz, drawn with seed 64, while the data inputs hold the pattern drawn with seed 65. Each select level moves 0.1 ns into its period. The energy per vector is the charge that vmeas delivers over the run, times VDD, over the number of vectors. Y must lie within 10% of VDD of its expected level 50 ps before the end of every period, or the command fails. The sequence is run in four chunks per tree, each starting from the operating point of the vector before it, which the settling check allows. The maximum time step is 0.25 ns. Section 10.9 gives the check of that step against a quarter of it and the trials that chose it.
+tree64_energy drives 1000 select vectors at 100 MHz, drawn with seed 64, while the data inputs hold the pattern drawn with seed 65. Each select level moves 0.1 ns into its period. The energy per vector is the charge that vmeas delivers over the run, times VDD, over the number of vectors. Y must lie within 10% of VDD of its expected level 50 ps before the end of every period, or the command fails. The sequence is run in four chunks per tree, each starting from the operating point of the vector before it, which the settling check allows.
 
-`make tree64` runs both benches outside signoff on the netlists in build/extracted, at CORNER (default tt). `make tree64-full` runs the full table of architecture section 7, all five trees at both corners with 1000 vectors, with the step checks, and writes doc/tree64.rst. It takes about four CPU-hours and is run at each review and before a release, never in CI. It keeps the commit, date, process count and wall time of the run in build/tree64/tree64/run.json, and `python3 -m whittle.tree64 full --from-logs` writes the report again from that run's logs without simulating.
+A charge meter reads the charge. A current-controlled source copies the current of vmeas into a 1 pF capacitor, and ngspice integrates that capacitor by the same rule as every other charge of the deck, trapezoidal or backward Euler, at every step. The meter therefore adds up the supply's share of those charges exactly at any step size. The trapezoid over the current samples that the bench used before does not, wherever a breakpoint drops ngspice to backward Euler after a step in which the currents rang, and on a 25-vector trial its figure moved by 0.72% between maximum steps of 62.5 ps and 1 ns, where the meter's moved by 0.04% between 0.25 ns and 10 ns (section 10.9). The deck saves only Y and the meter. With the meter the maximum time step is 2 ns, and the time points follow ngspice's truncation error control at its default trtol of 7. Section 10.9 gives the trials that chose these settings and the check of the step.
+
+`make tree64` runs both benches outside signoff on the netlists in build/extracted, at CORNER (default tt). `make tree64-full` runs the full table of architecture section 7, all five trees at both corners with 1000 vectors, with the step checks, and writes doc/tree64.rst. Its energy step check runs the first 100 vectors of the mixed and kitmux4 trees again at a quarter of the maximum step and at trtol 1, and each energy must agree within 1%. It takes about four CPU-hours and is run at each review and before a release, never in CI. It keeps the commit, date, process count and wall time of the run in build/tree64/tree64/run.json, and `python3 -m whittle.tree64 full --from-logs` writes the report again from that run's logs without simulating.
 
 tests/test_tree64.py tests the wiring of every tree against its function, the fixtures, the decks, the worst-edge pick with unequal delays in every order, the settling limit just inside and just past 10%, the measurement reader on failed, missing and garbled measurements, the energy arithmetic and its sign, the chunks, and the command's exit status with a stand-in ngspice that fails, reports an error, is killed or prints no measurement, and when the bench itself is stopped. tests/test_tree64_energy.py holds the TG tree's energy to a hand count (section 10.10).
 
@@ -636,20 +638,69 @@ The Liberty of wt_selbuf_4 takes A to S with 1 fF on S_N, while sel_n[1] carries
 
 Both locked delay rows pass at both corners. Of the stretch rows, which gate nothing, mixed over tg is met, and mixed over tri is missed, by 8.7% at tt and 10.4% at ss.
 
-At tt tree64_energy gave 494.60 fJ per vector for the mixed tree and 546.34 fJ for the kitmux4 tree, so mixed_over_kitmux4_energy is 0.905 and its stretch row is met. doc/tree64.rst holds the energy of all five trees at both corners.
+At tt tree64_energy gave 494.60 fJ per vector for the mixed tree and 546.34 fJ for the kitmux4 tree on commit b785c5d, before the charge meter of section 6.3, so mixed_over_kitmux4_energy was 0.905 and its stretch row was met. doc/tree64.rst holds the energy of all five trees at both corners from that commit.
 
-The run took 2325 s on the two cores. signoff ran tree64 at tt and then at ss in 3.6 minutes, and tree64_energy, started as the tt delays ended, in 36 minutes. The architecture's budget gives them 3 and 10 minutes on two cores, and signoff/pending lists the miss (whittle-tree:review:R1). Each bench's `minutes` in signoff/whittle.toml is about 2.5 times its time there.
+That run took 2325 s on the two cores. signoff ran tree64 at tt and then at ss in 3.6 minutes, and tree64_energy, started as the tt delays ended, in 36 minutes. Section 10.1 gives the times with the charge meter. The architecture's budget gives the two benches 3 and 10 minutes on two cores, and signoff/pending lists the miss (whittle-tree:review:R1). Each bench's `minutes` in signoff/whittle.toml is about 2.5 times its two-core time.
 
-The maximum energy step of 0.25 ns was chosen from the trial below, which ran the first 20 vectors of the bench at tt at six steps on 2026-12-20, with the decks of commit 3a6643f, through `whittle.tree64.plan_energies` one process at a time. Energies are in fJ per vector.
+The delays use a maximum step of 10 ps. In a trial on commit b785c5d a 1 ps step moved the tri tree's delay by 0.43 ps and the kitmux2 tree's by 1.56 ps. The architecture's first probe used 5 ps.
 
-| maximum step (ns) | 0.0625 | 0.125 | 0.25 | 0.5 | 1 | 2 |
-|---|---|---|---|---|---|---|
-| mixed | 569.29 | 568.76 | 570.67 | 577.17 | 578.49 | 561.96 |
-| kitmux4 | 615.22 | 614.89 | 615.72 | 618.11 | 618.01 | 646.99 |
+#### Energy with the charge meter
 
-Against a quarter of it, 0.25 ns moves the mixed tree by 0.24% and 0.5 ns by 1.5%, past the architecture's 1%. The check of the chosen step over the first 100 vectors of the full run is in doc/tree64.rst. The delays use a maximum step of 10 ps. In a trial on the same commit a 1 ps step moved the tri tree's delay by 0.43 ps and the kitmux2 tree's by 1.56 ps. The architecture's first probe used 5 ps.
+The full energy bench was run three times on 2026-12-20 by `python3 -m whittle.tree64 energy --jobs 3`, each under `taskset` on three cores of its own. The first ran the bench of commit 2ae66c6, the second the same bench with its maximum step set to a quarter, 62.5 ps, as the reference, and the third the charge meter of commit f657f8d. The table below gives their energy per vector and the ngspice time of their eight runs, each run's time taken from its deck and log files. The first and third rows' times come from a second pair of the same runs, started together on cores 2 to 4 and 5 to 7, which gave the same energies to the last digit.
 
-The kitmux4 tree took 57.0 s for those 20 vectors at 0.25 ns on one core, in 1265 time points and 4816 Newton iterations, about 240 iterations a vector against the 95 on which the architecture's budget rests.
+| run | meter | maximum step | mixed (fJ) | kitmux4 (fJ) | mixed over kitmux4 | ngspice time, mixed (s) | ngspice time, kitmux4 (s) |
+|---|---|---|---|---|---|---|---|
+| 2ae66c6 | trapezoid over samples | 0.25 ns | 494.598 | 546.343 | 0.9053 | 1673 | 2415 |
+| 2ae66c6 at a quarter step, the reference | trapezoid over samples | 62.5 ps | 492.656 | 543.568 | 0.9063 | 3606 | 4273 |
+| f657f8d | charge meter | 2 ns | 493.711 | 545.928 | 0.9044 | 955 | 1481 |
+
+Against the reference the meter's figures lie 0.21% (mixed) and 0.43% (kitmux4) high, where the bench of 2ae66c6 lay 0.39% and 0.51% high. The meter cut the ngspice time of the mixed tree to 57% and of the kitmux4 tree to 61%, 60% over both, and the wall time of the pair from 1612 s to 958 s. That falls short of the half that was sought, and signoff/pending keeps the miss under whittle-tree:review:R1.
+
+The settings came from the trials below. Each ran the first 25 vectors of the bench at tt as one chunk, the deck that `python3 -m whittle.tree64 energy --trees kitmux4 --vectors 25 --chunks 1` writes, edited as its row says, with `rusage all` for the counts, one single-thread ngspice process each, on 2026-12-20. The rows read by samples use the deck of commit 2ae66c6, and the meter rows add the meter as commit f657f8d draws it. Charges are over the 25 vectors in pC, and the iterations and time points are ngspice's transient counts. The runs were made up to six at a time on a loaded machine, so their times are not given, except that on cores of their own the bench of 2ae66c6 and the meter at 2 ns took 55.7 s and 35.3 s (kitmux4) and 40.5 s and 25.1 s (mixed).
+
+| maximum step | other options | charge read by | kitmux4 iterations | kitmux4 time points | kitmux4 charge | mixed iterations | mixed charge |
+|---|---|---|---|---|---|---|---|
+| 0.25 ns | | samples | 5885 | 1565 | -12.3140 | 5262 | -11.3659 |
+| 62.5 ps | | samples | 11900 | 4416 | -12.2842 | 10821 | -11.3342 |
+| 1 ns | | samples | 3958 | 927 | -12.3726 | | |
+| 2 ns | trtol 2 | samples | 5221 | 1314 | -12.0007 | | |
+| 10 ns | trtol 1 | samples | 6217 | 1615 | -12.2740 | | |
+| 15.625 ps | | meter | 34657 | 16233 | -12.2609 | | |
+| 62.5 ps | | meter | 11908 | 4410 | -12.2986 | | |
+| 0.25 ns | | meter | 5894 | 1567 | -12.3298 | | |
+| 1 ns | | meter | 3966 | 928 | -12.3350 | | |
+| 2 ns, the bench | | meter | 3698 | 831 | -12.3343 | 2996 | -11.3436 |
+| 10 ns | | meter | 3598 | 798 | -12.3345 | | |
+| 2 ns | trtol 5 | meter | 4212 | 980 | -12.2944 | 3355 | -11.3417 |
+| 2 ns | trtol 4 | meter | 4446 | 1054 | -12.2871 | 3596 | -11.3496 |
+| 10 ns | trtol 3 | meter | 4602 | 1112 | -12.2798 | | |
+| 2 ns | trtol 3 | meter | | | | 3879 | -11.3487 |
+| 2 ns | trtol 2 | meter | 5235 | 1319 | -12.2665 | | |
+| 2 ns | trtol 1 | meter | 6317 | 1656 | -12.2569 | 5201 | -11.3458 |
+| 62.5 ps | trtol 1 | meter | 13800 | 5224 | -12.2553 | 12490 | -11.3452 |
+| 10 ns | trtol 0.5 | meter | 7602 | 2058 | -12.2521 | 6201 | -11.3452 |
+| 10 ns | trtol 1, reltol 1e-4 | meter | 13373 | 3763 | -12.2466 | | |
+
+Read by samples, the figure moved by 0.72% between maximum steps of 62.5 ps and 1 ns, and by 2.3% at 2 ns with trtol 2. Read by the meter it moved by 0.04% between 0.25 ns and 10 ns, so the maximum step is no longer what sets the accuracy. The truncation tolerance does. The tightest runs agree within 0.12% for kitmux4 and 0.01% for mixed, and against the one at 62.5 ps and trtol 1 the meter at ngspice's default trtol of 7 reads kitmux4 0.65% high and mixed 0.01% low. trtol 5 would bring kitmux4 to 0.32% at 14% more iterations, and trtol 1 to 0.01% at 71% more. The bench keeps the default, which lies within 0.5% of the reference above, and the full run's step check compares it with trtol 1.
+
+The options below were tried on the same kitmux4 chunk at a 2 ns step with the meter and did not help. The charge is in pC.
+
+| option | iterations | time points | charge | result |
+|---|---|---|---|---|
+| chgtol 1e-13 | 3132 | 551 | -12.3338 | fewer points, but the mixed tree rose to -11.4079, 0.55% off |
+| trtol 1, chgtol 1e-12 | 3013 | 539 | -12.3058 | the mixed tree rose to -11.4087 |
+| trtol 1, chgtol 1e-13 | 3859 | 848 | -12.3260 | |
+| method gear | 4809 | 1129 | -12.2915 | more points |
+| reltol 2e-3 | 3326 | 714 | -12.3397 | 10% fewer iterations, looser truncation control |
+| reltol 2e-3, 5e-3 or 1e-2 with trtol scaled to keep their product | 3502 to 3640 | 831 | -12.3341 to -12.3343 | the Newton tolerance hardly moves the iterations |
+| abstol 1e-9, vntol 1e-4 | 3549 | 831 | -12.3345 | |
+| itl4 5, 20 or 40 | 3698 | 831 | -12.3343 | no change |
+| xmu 0.4 or 0.3 | 3769, 3811 | 812 | -12.3336, -12.3479 | |
+| newtrunc, with or without ltereltol 1e-2 and lteabstol 1e-4 | 3698 | 831 | -12.3343 | no change |
+| bypass 0 or 1 (10 vectors) | 1464 | 326 | | no change |
+| only Y and the meter saved | 3698 | 831 | -12.3343 | about 3% less time, taken |
+
+Newton iterations averaged about 4.5 a time point in the tree decks, against 2.8 in a deck of two inverters. One trial drove the selects from behavioural sources to drop the PWL breakpoints, and gave a wrong charge from a fault in its deck. It was not repeated. Another replaced the first inverter of every data driver, which is static, with a source at its output level. It moved the energies by less than 0.005% and cut the ngspice time by a further 13% to 22%, but the architecture's data fixture is two inverters, so it was not taken.
 
 ### 10.10 Energy hand count
 
