@@ -57,3 +57,16 @@ export POST_PDN_TCL      = $(BLOCK_DIR)/hold.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 
 export OR_SEED = 1
+
+# ---------------------------------------------------------------------------
+# Routing
+# ---------------------------------------------------------------------------
+
+# Detailed routing takes the access points that global routing wrote to the
+# database, because no cell moves between the two steps and working them out
+# again took 140 s of the flow's 346 s on two cores. The flow drops its own
+# arguments when this is set, so they are repeated. A diode added by the
+# antenna repair after detailed routing would have no access points, and the
+# block has needed none.
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 \
+                             -drc_report_iter_step 5 -no_pin_access

@@ -353,6 +353,7 @@ Synthesis maps the registers to sg13g2_dfrbpq_1, and the flow adds its port buff
 | POST_PDN_TCL | block/mux64/hold.tcl | sets the hold again |
 | FILL_CELLS | sg13g2_fill_1, _2, _4 and _8 | the kit's decap cells break rule M1.b |
 | OR_SEED | 1 | the flow's one seed, fixed |
+| DETAILED_ROUTE_ARGS | the flow's own arguments and -no_pin_access | detailed routing takes the access points that global routing wrote to the database, since no cell moves between the two steps |
 
 The hold is set before floorplan, because floorplan already repairs timing. The flow's global_connect skips do-not-touch instances and would leave their VDD and VSS open, so the hold is lifted for the power grid step alone.
 
@@ -590,8 +591,9 @@ The figures below come from the CI run of section 10.1 on commit a9c1a1e, except
 | signoff routed | DRC without violation, LVS 3404 devices matched, all four row cells used as now drawn |
 | flow time, eight cores | 177 s |
 | flow time, two cores | 349 s and 362 s |
+| flow time, two cores, pin access once | 197 s |
 
-On two cores pin access takes most of the flow's time. Global routing runs it before it routes and detailed routing runs it again, about 140 s each, and the flow's recursive make takes about 58 s between the steps. The architecture's budget gives the routed block 6 minutes on two cores and 3 on eight, and both figures lie at that line. signoff/pending lists the two-core time as a miss. Spreading the cells at PLACE_DENSITY 0.40 took pin access in global routing from 157 s to 126 s on two cores against the platform's 0.65, in single runs under `taskset -c 0,1` on the same day.
+On two cores pin access took most of the flow's time. Global routing runs it before it routes, 126 s, and detailed routing ran it again, about 140 s, and the flow's recursive make takes about 58 s between the steps. Detailed routing now takes the access points that global routing wrote to the database, through DETAILED_ROUTE_ARGS, and its step fell from 140 s to 13 s. `taskset -c 0,1 make block` took 346 s before that setting and 197 s with it, on 2026-12-20 in one clone, and both gave the same routed DEF, netlist and SPEF and the same GDS by KLayout's comparison. The eight-core time was not taken again. The architecture's budget gives the routed block 6 minutes on two cores and 3 on eight. Spreading the cells at PLACE_DENSITY 0.40 took pin access in global routing from 157 s to 126 s on two cores against the platform's 0.65, in single runs under `taskset -c 0,1` on the same day.
 
 The block timing of section 7.3 gave the slacks below in ns. No limit was broken at either corner, and the pass outputs of pass0 and pass1 loaded 9.08 and 8.71 fF at tt against 23.4 fF.
 
