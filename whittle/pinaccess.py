@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import ctypes.util
 import math
 import os
 import re
@@ -21,6 +22,11 @@ SCRIPT = Path(__file__).resolve().parent / "pin_access.tcl"
 # Signal Metal1 of sg13g2_and2_1 lies 0.105 um from its left side and
 # 0.125 um from its right, the closest of any kit cell on both sides.
 NEIGHBOUR = "sg13g2_and2_1"
+
+# pin_access spends about half its time in glibc's malloc and free. OpenROAD
+# gets jemalloc preloaded where it is installed, which halved the test's time
+# and gave the same access points.
+ALLOCATOR = ctypes.util.find_library("jemalloc")
 
 # Rows alternate R0 and MX from the bottom, as initialize_floorplan draws them
 ORIENTATIONS = [
@@ -341,6 +347,8 @@ def check(cells, lefs, folder, setup=None):
                    WHITTLE_LAYERS=f"{bottom}-{top}",
                    WHITTLE_THREADS=str(len(os.sched_getaffinity(0))),
                    WHITTLE_RESULT=str(result.resolve()))
+    if ALLOCATOR:
+        environ["LD_PRELOAD"] = " ".join(filter(None, [ALLOCATOR, environ.get("LD_PRELOAD")]))
     log = folder / "openroad.log"
     with log.open("w") as stream:
         status = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(SCRIPT)],
