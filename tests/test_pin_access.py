@@ -24,12 +24,18 @@ def run(cell, lef, tmp_path):
 LIBRARY = pinaccess.library()
 
 
+@pytest.fixture(scope="module")
+def library_report(tmp_path_factory):
+    return pinaccess.check([cell for cell, _ in LIBRARY], [lef for _, lef in LIBRARY],
+                           tmp_path_factory.mktemp("library"))
+
+
 @pytest.mark.parametrize("cell, lef", LIBRARY, ids=[cell for cell, _ in LIBRARY])
-def test_library_cell_pins_have_access(cell, lef, tmp_path):
-    report = run(cell, lef, tmp_path)
+def test_library_cell_pins_have_access(cell, lef, library_report):
     macro = pinaccess.read_macros(lef)[cell]
-    assert report.placements == 7 * len(pinaccess.orientations(macro))
-    assert report.passed, "\n".join(str(miss) for miss in report.misses)
+    assert library_report.placed[cell] == 7 * len(pinaccess.orientations(macro))
+    misses = library_report.misses_of(cell)
+    assert not misses, "\n".join(str(miss) for miss in misses)
 
 
 # ---------------------------------------------------------------------------
@@ -119,6 +125,26 @@ def test_plan_covers_every_offset_between_neighbours():
     boxes = sorted((p.row, p.x, p.x + MACROS[p.master].width) for p in placements)
     for (row_a, _, end), (row_b, start, _) in zip(boxes, boxes[1:]):
         assert row_a != row_b or end <= start
+
+
+def surroundings(placements, cell, period):
+    """Row, track phase and neighbours of each placement of a cell."""
+    by_name = {p.instance: p for p in placements}
+    found = {}
+    for place in placements:
+        if place.master == cell and not place.neighbour:
+            left, right = by_name[place.instance + "_left"], by_name[place.instance + "_right"]
+            found[place.instance] = (place.row, place.x % (period * SITE[0]), place.odb,
+                                     place.x - left.x, right.x - place.x, left.odb, right.odb)
+    return found
+
+
+def test_plan_places_each_cell_as_in_a_plan_of_its_own():
+    cells = ["case_both", "case_mirror", "sg13g2_and2_1"]
+    together, period = pinaccess.plan(cells, MACROS, SITE, PITCH)
+    for cell in cells:
+        alone, _ = pinaccess.plan([cell], MACROS, SITE, PITCH)
+        assert surroundings(together, cell, period) == surroundings(alone, cell, period) != {}
 
 
 def test_plan_refuses_a_cell_off_the_site():

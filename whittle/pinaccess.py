@@ -173,7 +173,10 @@ def orientations(macro):
 
 
 def plan(cells, macros, site, pitch, row_start=0):
-    """Each cell at every site offset and orientation between two neighbours."""
+    """Each cell at every site offset and orientation between two neighbours.
+
+    The cells share one row for each orientation, so that a cell meets the
+    same rows and tracks whichever cells are tested beside it."""
     site_width, row_height = site
     period = math.lcm(site_width, pitch) // site_width
     for name in (*cells, NEIGHBOUR):
@@ -184,18 +187,21 @@ def plan(cells, macros, site, pitch, row_start=0):
     side = macros[NEIGHBOUR].width // site_width
 
     placements, row = [], row_start
-    for cell in cells:
-        span = macros[cell].width // site_width
-        for lef, odb, parity in orientations(macros[cell]):
-            while row % 2 != parity:
-                row += 1
-            beside = ("N", "R0") if parity == 0 else ("FS", "MX")
-            cursor = 0
+    for lef, odb, parity, _ in ORIENTATIONS:
+        members = [cell for cell in cells if (lef, odb, parity) in orientations(macros[cell])]
+        if not members:
+            continue
+        while row % 2 != parity:
+            row += 1
+        beside = ("N", "R0") if parity == 0 else ("FS", "MX")
+        y = row * row_height
+        cursor = 0
+        for cell in members:
+            span = macros[cell].width // site_width
             for offset in range(period):
                 index = cursor + side
                 index += (offset - index) % period
                 tag = f"{cell}_{lef}_{offset}"
-                y = row * row_height
                 placements += [
                     Placement(f"{tag}_left", NEIGHBOUR, *beside, offset, row,
                               (index - side) * site_width, y, neighbour=True),
@@ -204,7 +210,7 @@ def plan(cells, macros, site, pitch, row_start=0):
                               (index + span) * site_width, y, neighbour=True),
                 ]
                 cursor = index + span + side + 1
-            row += 1
+        row += 1
     return placements, period
 
 
@@ -240,15 +246,22 @@ class Miss:
 @dataclass
 class Report:
     cells:      list
-    placements: int                    # of the cells under test
+    placed:     dict                   # placements of each cell under test
     instances:  int                    # with their neighbours
     pins:       int
     rounds:     int
     misses:     list
 
     @property
+    def placements(self):
+        return sum(self.placed.values())
+
+    @property
     def passed(self):
         return not self.misses
+
+    def misses_of(self, cell):
+        return [miss for miss in self.misses if miss.cell == cell]
 
 
 RESULT = re.compile(r"^(access|missing|nopattern)\s+(\S+)\s+(\S+)(?:\s+(\d+))?$")
@@ -301,7 +314,7 @@ def parse_result(text, placements, macros):
 # ---------------------------------------------------------------------------
 
 def check(cells, lefs, folder, setup=None):
-    """Run OpenROAD's pin_access once on every placement of the cells."""
+    """Run OpenROAD's pin_access on every placement of the cells, in one process."""
     setup = setup or platform_setup()
     if shutil.which("openroad") is None:
         raise PinAccessError("openroad is not on PATH")
@@ -362,9 +375,10 @@ def check(cells, lefs, folder, setup=None):
         raise PinAccessError(f"openroad wrote no result ({log})")
 
     misses, rounds = parse_result(result.read_text(), placements, macros)
-    subjects = [p for p in placements if not p.neighbour]
+    placed = {cell: sum(1 for p in placements if p.master == cell and not p.neighbour)
+              for cell in cells}
     pins = sum(len(macros[p.master].pins) for p in placements)
-    return Report(cells=list(cells), placements=len(subjects), instances=len(placements),
+    return Report(cells=list(cells), placed=placed, instances=len(placements),
                   pins=pins, rounds=rounds, misses=misses)
 
 
@@ -390,23 +404,23 @@ def main(argv=None):
     if args.cells:
         known = dict(entries)
         entries = [(cell, known.get(cell)) for cell in args.cells]
+    cells = [cell for cell, _ in entries]
+    lefs = [Path(p) for p in args.lef] or [lef for _, lef in entries if lef]
 
-    failed = False
-    for cell, lef in entries:
-        lefs = [Path(p) for p in args.lef] or ([lef] if lef else [])
-        try:
-            report = check([cell], lefs, Path(args.out) / cell)
-        except PinAccessError as error:
-            print(f"pinaccess: error: {cell}: {error}", file=sys.stderr)
-            failed = True
-            continue
-        verdict = "pass" if report.passed else "FAIL"
-        print(f"{cell:16} {verdict:4}  {report.placements} placements, "
-              f"{report.pins} pins with neighbours, {report.rounds} pin_access runs")
-        for miss in report.misses:
+    try:
+        report = check(cells, lefs, Path(args.out))
+    except PinAccessError as error:
+        print(f"pinaccess: error: {error}", file=sys.stderr)
+        return 1
+
+    for cell in cells:
+        misses = report.misses_of(cell)
+        print(f"{cell:16} {'FAIL' if misses else 'pass':4}  {report.placed[cell]} placements")
+        for miss in misses:
             print(f"  {miss}")
-        failed = failed or not report.passed
-    return 1 if failed else 0
+    print(f"{report.instances} instances with neighbours, {report.pins} pins, "
+          f"{report.rounds} pin_access runs")
+    return 0 if report.passed else 1
 
 
 if __name__ == "__main__":
