@@ -502,7 +502,7 @@ wt_tmux2i_1 is as large as sg13g2_mux2_1. Its rows leave 0.96 um between the NMO
 
 ### 10.3 Pin access run times
 
-The times below are those of `python3 -m whittle.pinaccess CELL` for each cell over 28 placements, in the clean clone of commit 4d5dc0d on 2026-12-19, with all eight cores and with the process held to two by `taskset -c 0,1`. wt_tgseg8i_1 has the most pins, and pin access on the four cells takes about 6.5 minutes on two cores, more than the 6 minutes the architecture's budget gives the whole pytest stage there.
+The times below are those of `python3 -m whittle.pinaccess CELL` for each cell over 28 placements, in the clean clone of commit 4d5dc0d on 2026-12-19, with all eight cores and with the process held to two by `taskset -c 0,1`. wt_tgseg8i_1 has the most pins, and pin access on the four cells took about 6.5 minutes on two cores, more than the 6 minutes the architecture's budget gives the whole pytest stage there.
 
 | cell | eight cores (s) | two cores (s) |
 |---|---|---|
@@ -510,6 +510,17 @@ The times below are those of `python3 -m whittle.pinaccess CELL` for each cell o
 | wt_tmux2i_1 | 28 | 97 |
 | wt_tgseg8i_1 | 59 | 237 |
 | wt_selbuf_4 | 10 | 34 |
+
+The test now runs all four cells in one OpenROAD run with jemalloc preloaded (section 7.1). The table below gives the time of the four library tests of tests/test_pin_access.py under `taskset -c 0,1` in one clone on 2026-12-20, in each of the four arrangements. The first row comes from a run of the whole of tests/, the others from runs of that file alone. All four wrote the same access point count for every pin.
+
+| OpenROAD runs | allocator | two cores (s) |
+|---|---|---|
+| one for each cell | glibc malloc | 327 |
+| one for each cell | jemalloc | 211 |
+| one for all cells | glibc malloc | 344 |
+| one for all cells | jemalloc | 189 |
+
+In three pairs of runs with jemalloc, one run for all cells took 7 to 14% less time than a run for each cell, and with glibc's malloc it saved nothing.
 
 ### 10.4 Drive
 
@@ -592,9 +603,9 @@ The figures below come from the CI run of section 10.1 on commit a9c1a1e, except
 | signoff routed | DRC without violation, LVS 3404 devices matched, all four row cells used as now drawn |
 | flow time, eight cores | 177 s |
 | flow time, two cores | 349 s and 362 s |
-| flow time, two cores, pin access once | 197 s |
+| flow time, two cores, pin access once | 197 s and 245 s |
 
-On two cores pin access took most of the flow's time. Global routing runs it before it routes, 126 s, and detailed routing ran it again, about 140 s, and the flow's recursive make takes about 58 s between the steps. Detailed routing now takes the access points that global routing wrote to the database, through DETAILED_ROUTE_ARGS, and its step fell from 140 s to 13 s. `taskset -c 0,1 make block` took 346 s before that setting and 197 s with it, on 2026-12-20 in one clone, and both gave the same routed DEF, netlist and SPEF and the same GDS by KLayout's comparison. The eight-core time was not taken again. The architecture's budget gives the routed block 6 minutes on two cores and 3 on eight. Spreading the cells at PLACE_DENSITY 0.40 took pin access in global routing from 157 s to 126 s on two cores against the platform's 0.65, in single runs under `taskset -c 0,1` on the same day.
+On two cores pin access took most of the flow's time. Global routing runs it before it routes, 126 s, and detailed routing ran it again, about 140 s, and the flow's recursive make takes about 58 s between the steps. Detailed routing now takes the access points that global routing wrote to the database, through DETAILED_ROUTE_ARGS, and its step fell from 140 s to 13 s. `taskset -c 0,1 make block` took 346 s before that setting and 197 s and 245 s with it, on 2026-12-20 in one clone, with pin access in global routing between 109 s and 142 s. A trial that ran the flow's OpenROAD through a wrapper with jemalloc preloaded took 172 s, with pin access in global routing at 81 s and 84 s, and was not taken, because every user's flow would need the same wrapper. All these runs gave the same routed DEF, netlist and SPEF, and the same GDS by KLayout's comparison. The eight-core time was not taken again. The architecture's budget gives the routed block 6 minutes on two cores and 3 on eight. Spreading the cells at PLACE_DENSITY 0.40 took pin access in global routing from 157 s to 126 s on two cores against the platform's 0.65, in single runs under `taskset -c 0,1` on the same day.
 
 The block timing of section 7.3 gave the slacks below in ns. No limit was broken at either corner, and the pass outputs of pass0 and pass1 loaded 9.08 and 8.71 fF at tt against 23.4 fF.
 
