@@ -24,8 +24,8 @@ SCRIPT = Path(__file__).resolve().parent / "pin_access.tcl"
 NEIGHBOUR = "sg13g2_and2_1"
 
 # pin_access spends about half its time in glibc's malloc and free. OpenROAD
-# gets jemalloc preloaded where it is installed, which halved the test's time
-# and gave the same access points.
+# gets jemalloc preloaded where it is installed, which took a third off the
+# test's time and gave the same access points.
 ALLOCATOR = ctypes.util.find_library("jemalloc")
 
 # Rows alternate R0 and MX from the bottom, as initialize_floorplan draws them
@@ -251,10 +251,6 @@ class Report:
     pins:       int
     rounds:     int
     misses:     list
-
-    @property
-    def placements(self):
-        return sum(self.placed.values())
 
     @property
     def passed(self):

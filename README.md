@@ -311,7 +311,7 @@ The ihp-sg13g2 platform of OpenROAD-flow-scripts takes extra cells through the v
 
 `make pinaccess` runs the pin access test on the committed LEF of every cell, and pytest runs it too. It reads the platform's tech LEF, the kit's cell LEF and the cell's LEF in OpenROAD, draws rows on the CoreSite and the tracks of the platform's make_tracks.tcl, and places the cell between two sg13g2_and2_1 at each of the 7 site offsets of the 3.36 um period of the 0.48 um site against the 0.42 um Metal2 tracks. It does so in every orientation that the rows and the cell's SYMMETRY allow, N and FN on R0 rows and FS and S on MX rows, which gives 28 placements for a cell with SYMMETRY X Y. sg13g2_and2_1 has signal Metal1 closer to both of its sides than any other kit cell. OpenROAD's `pin_access` then runs with the platform's routing layers, Metal2 to Metal5.
 
-`pin_access` names every pin without an access point and stops. The test records those pins, takes them off their nets and runs it again, so it names every failing pin in one OpenROAD run, with at most one `pin_access` run more than the placed signal pins. All the cells under test share that run. Each orientation has one row, on which the cells follow one another, so that each cell meets the same rows, tracks and neighbours as in a run of its own, and the run starts once. OpenROAD runs with as many threads as the process may use, because `pin_access` works through the unique placements in parallel. It runs with jemalloc preloaded where the library is installed, and .ci/run installs it. `pin_access` spends about half its time in glibc's malloc and free, and with jemalloc the test took about half as long and found the same access points on every pin (section 10.3). A pin without a preferred access point after the last run fails as well. A failure names the cell, pin, site offset, orientation and row. A missing tool, LEF or platform file, a LEF that does not read, and an OpenROAD run that ends without its result all fail the test.
+`pin_access` names every pin without an access point and stops. The test records those pins, takes them off their nets and runs it again, so it names every failing pin in one OpenROAD run, with at most one `pin_access` run more than the placed signal pins. All the cells under test share that run. Each orientation has one row, on which the cells follow one another, so that each cell meets the same rows, tracks and neighbours as in a run of its own, and the run starts once. OpenROAD runs with as many threads as the process may use, because `pin_access` works through the unique placements in parallel. It runs with jemalloc preloaded where the library is installed, and .ci/run installs it. `pin_access` spends about half its time in glibc's malloc and free, and with jemalloc the test took about a third less time and found the same access points on every pin (section 10.3). A pin without a preferred access point after the last run fails as well. A failure names the cell, pin, site offset, orientation and row. A missing tool, LEF or platform file, a LEF that does not read, and an OpenROAD run that ends without its result all fail the test.
 
 ### 7.2 Routed block mux64
 
