@@ -33,8 +33,10 @@ under the key given.
        ``make tree64-full`` outside CI.
      - The CI log times both benches against the budget, and
        ``make tree64-full`` writes the full table to doc/tree64.rst at each
-       review (README sections 6.3 and 10.9). On two cores both benches miss
-       their lines, tree64_energy by more than three times, a listed miss
+       review (README sections 6.3 and 10.9). tree64_energy reads the supply
+       charge with a meter that ngspice integrates by its own rule, which let
+       its maximum step rise from 0.25 ns to 2 ns and cut its ngspice time to
+       60%. On two cores both benches still miss their lines, a listed miss
        under ``whittle-tree:review:R1``.
    * - R2
      - The full study sweep takes 20 to 30 CPU-hours, far past its budget.
@@ -270,3 +272,30 @@ that now cover it.
      - The pin access test of every library cell in
        ``tests/test_pin_access.py``, with its unreachable and pad cases, and
        the pin rule cases in ``tests/test_layout_build.py``.
+
+4. Findings of the review of the repairs
+----------------------------------------
+
+A reading of the drafted repairs raised the finding below about the CI
+budget. The table keeps the failing case, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - A CI repair that closed once the two-core run fell under 60 minutes
+       would leave no room, and the study's 8:1 route, the delay cover and
+       the second extraction would then spend the margin with no row
+       reopened.
+     - The CI repair aims at the 51 minutes of the architecture's budget.
+       Every change that adds CI time brings the two-core column of README
+       section 10.1 up to date with its run, and a run past 60 minutes puts
+       ``whittle-tree:ci:two-cores`` back in signoff/pending.
+     - The two-core column of README section 10.1. ``.ci/run`` on a clean
+       clone of commit adada7b held to two cores took 2858 s on 2026-12-20,
+       within the 51 minutes, so ``whittle-tree:ci:two-cores`` was dropped.

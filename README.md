@@ -293,7 +293,7 @@ A charge meter reads the charge. A current-controlled source copies the current 
 
 `make tree64` runs both benches outside signoff on the netlists in build/extracted, at CORNER (default tt). `make tree64-full` runs the full table of architecture section 7, all five trees at both corners with 1000 vectors, with the step checks, and writes doc/tree64.rst. Its energy step check runs the first 100 vectors of the mixed and kitmux4 trees again at a quarter of the maximum step and at trtol 1, and each energy must agree within 1%. It takes about four CPU-hours and is run at each review and before a release, never in CI. It keeps the commit, date, process count and wall time of the run in build/tree64/tree64/run.json, and `python3 -m whittle.tree64 full --from-logs` writes the report again from that run's logs without simulating.
 
-tests/test_tree64.py tests the wiring of every tree against its function, the fixtures, the decks, the worst-edge pick with unequal delays in every order, the settling limit just inside and just past 10%, the measurement reader on failed, missing and garbled measurements, the energy arithmetic and its sign, the chunks, and the command's exit status with a stand-in ngspice that fails, reports an error, is killed or prints no measurement, and when the bench itself is stopped. tests/test_tree64_energy.py holds the TG tree's energy to a hand count (section 10.10).
+tests/test_tree64.py tests the wiring of every tree against its function, the fixtures, the decks, the worst-edge pick with unequal delays in every order, the settling limit just inside and just past 10%, the measurement reader on failed, missing and garbled measurements, the energy arithmetic and its sign, the chunks, and the command's exit status with a stand-in ngspice that fails, reports an error, is killed or prints no measurement, and when the bench itself is stopped. tests/test_tree64_energy.py holds the TG tree's energy to a hand count (section 10.10), and the charge meter to a hand count on a deck in which the measured supply ramps up at 1 ns into a 100 fF capacitor behind 1 kohm and a 1 Mohm leak. At the bench's maximum step the meter must read within 0.1% of 142.77 fC, the sum of 120 fC for the capacitor and 22.77 fC for the leak over 20 ns. It read 142.770 fC, where the trapezoid over the samples read 142.52 fC. A deck whose readout lacks its meter must fail.
 
 ## 7. Use in OpenROAD-flow-scripts
 
@@ -470,22 +470,22 @@ signoff plants three faults in a copy of the project. tests/faults/tg_drop_pmos.
 
 ### 10.1 CI stage times
 
-The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run` on clean clones on 2026-12-20, one held to two cores by `taskset -c 0,1` on commit e0fe5f0 and one held to six by `taskset -c 2-7` on commit 0c4d81b, both at the same time on one eight-core machine. The two commits build and run the same benches, and 0c4d81b adds the full table and its tests. The library stage extracts and characterises the cells, the block stage routes block/mux64, and the check stage holds pytest, the block timing, the timing cross-check and signoff, whose spec check runs tree64 and tree64_energy. pytest passed 580 and 585 tests with one expected failure, the listed miss of section 4, and both runs ended SIGNOFF OPEN with exit 0.
+The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run` on clean clones of commit adada7b on 2026-12-20, one held to two cores by `taskset -c 2,3` and one with all eight cores of the machine, run one after the other. For all but the last seven minutes of the two-core run another two-core run of the commit before, which is not used here, ran beside it on cores 0 and 1. The library stage extracts and characterises the cells, the block stage routes block/mux64, and the check stage holds pytest, the block timing, the timing cross-check and signoff, whose spec check runs tree64 and tree64_energy. pytest passed 623 tests with one expected failure, the listed miss of section 4, and both runs ended SIGNOFF OPEN with exit 0. The first column keeps the two-core run of commit e0fe5f0, from before the charge meter of section 6.3 and the pin access changes of sections 7.1 and 7.2.
 
-| stage | two cores (s) | six cores (s) | architecture's budget, two cores (s) |
-|---|---|---|---|
-| install (apt, venv, pip) | 19 | 17 | 240 |
-| library (GDS, LEF, extraction, Liberty and Verilog of four cells) | 259 | 212 | 840 for 12 cells |
-| block (block/mux64 through OpenROAD-flow-scripts) | 424 | 200 | 360 |
-| pytest | 674 | 365 | 360 |
-| block timing | 2 | 2 | |
-| timing cross-check | 48 | 46 | |
-| signoff run | 2879 | 1366 | 1260 |
-| of which the spec check, with tree64 and tree64_energy | 2808 | 1318 | 780 |
-| check (pytest, timing, cross-check and signoff run) | 3607 | 1784 | |
-| whole run | 4309 | 2214 | 3060 |
+| stage | two cores, e0fe5f0 (s) | two cores (s) | eight cores (s) | architecture's budget, two cores (s) |
+|---|---|---|---|---|
+| install (apt, venv, pip) | 19 | 19 | 17 | 240 |
+| library (GDS, LEF, extraction, Liberty and Verilog of four cells) | 259 | 439 | 154 | 840 for 12 cells |
+| block (block/mux64 through OpenROAD-flow-scripts) | 424 | 196 | 124 | 360 |
+| pytest | 674 | 386 | 252 | 360 |
+| block timing | 2 | 1 | 2 | |
+| timing cross-check | 48 | 37 | 39 | |
+| signoff run | 2879 | 1775 | 520 | 1260 |
+| of which the spec check, with tree64 and tree64_energy | 2808 | 1704 | 479 | 780 |
+| check (pytest, timing, cross-check and signoff run) | 3607 | 2204 | 815 | |
+| whole run | 4309 | 2858 | 1110 | 3060 |
 
-On two cores the run takes 72 minutes against the 60 that CI allows and the 51 of the architecture's budget, and signoff/pending lists the miss (whittle-tree:ci:two-cores). tree64_energy alone takes about 36 minutes there (section 10.9). The block and pytest stages miss their lines too, pytest mostly in the pin access test of section 7.1 (section 10.3).
+On two cores the run takes 47.6 minutes, within the 51 of the architecture's budget and the 60 that CI allows. Every later change that adds CI time brings the two-core column up to date with its run, and a run past 60 minutes puts whittle-tree:ci:two-cores back in signoff/pending. The library stage grew from 259 s with the slew cover of section 5.1. In the two-core run signoff ran tree64 at both corners in 5.4 minutes and tree64_energy in 25.5 minutes, beside its other checks, among them the arcs check at 1319 s. On eight cores they took 2.2 and 7.9 minutes. The architecture's budget gives the two benches 3 and 10 minutes, and signoff/pending keeps that miss (whittle-tree:review:R1). pytest still lies above its line, and the signoff run too.
 
 ### 10.2 Cell areas and wiring
 
@@ -604,8 +604,9 @@ The figures below come from the CI run of section 10.1 on commit a9c1a1e, except
 | flow time, eight cores | 177 s |
 | flow time, two cores | 349 s and 362 s |
 | flow time, two cores, pin access once | 197 s and 245 s |
+| block stage, pin access once, commit adada7b | 196 s on two cores, 124 s on eight |
 
-On two cores pin access took most of the flow's time. Global routing runs it before it routes, 126 s, and detailed routing ran it again, about 140 s, and the flow's recursive make takes about 58 s between the steps. Detailed routing now takes the access points that global routing wrote to the database, through DETAILED_ROUTE_ARGS, and its step fell from 140 s to 13 s. `taskset -c 0,1 make block` took 346 s before that setting and 197 s and 245 s with it, on 2026-12-20 in one clone, with pin access in global routing between 109 s and 142 s. A trial that ran the flow's OpenROAD through a wrapper with jemalloc preloaded took 172 s, with pin access in global routing at 81 s and 84 s, and was not taken, because every user's flow would need the same wrapper. All these runs gave the same routed DEF, netlist and SPEF, and the same GDS by KLayout's comparison. The eight-core time was not taken again. The architecture's budget gives the routed block 6 minutes on two cores and 3 on eight. Spreading the cells at PLACE_DENSITY 0.40 took pin access in global routing from 157 s to 126 s on two cores against the platform's 0.65, in single runs under `taskset -c 0,1` on the same day.
+On two cores pin access took most of the flow's time. Global routing runs it before it routes, 126 s, and detailed routing ran it again, about 140 s, and the flow's recursive make takes about 58 s between the steps. Detailed routing now takes the access points that global routing wrote to the database, through DETAILED_ROUTE_ARGS, and its step fell from 140 s to 13 s. `taskset -c 0,1 make block` took 346 s before that setting and 197 s and 245 s with it, on 2026-12-20 in one clone, with pin access in global routing between 109 s and 142 s. A trial that ran the flow's OpenROAD through a wrapper with jemalloc preloaded took 172 s, with pin access in global routing at 81 s and 84 s, and was not taken, because every user's flow would need the same wrapper. All these runs gave the same routed DEF, netlist and SPEF, and the same GDS by KLayout's comparison. In the CI runs of section 10.1 on commit adada7b the block stage took 196 s on two cores and 124 s on eight. The architecture's budget gives the routed block 6 minutes on two cores and 3 on eight. Spreading the cells at PLACE_DENSITY 0.40 took pin access in global routing from 157 s to 126 s on two cores against the platform's 0.65, in single runs under `taskset -c 0,1` on the same day.
 
 The block timing of section 7.3 gave the slacks below in ns. No limit was broken at either corner, and the pass outputs of pass0 and pass1 loaded 9.08 and 8.71 fF at tt against 23.4 fF.
 
