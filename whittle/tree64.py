@@ -331,15 +331,15 @@ def data_pattern(seed=DATA_SEED):
     return tuple(draw.randrange(2) for _ in range(INPUTS))
 
 
-def charge_meter(source="vmeas"):
-    """Elements that integrate a source's current into the node qmeter.
+def charge_meter():
+    """Elements that integrate the current of vmeas into the node qmeter.
 
     The simulator integrates the meter's capacitor by the same rule as every
     charge of the circuit, so the meter sums the supply's charge exactly at any
     step. A trapezoid over the current samples does not, wherever a breakpoint
     drops the order to backward Euler after a step that rang."""
     return ["* charge meter",
-            f"fmeter 0 qmeter {source} 1",
+            "fmeter 0 qmeter vmeas 1",
             f"cmeter qmeter 0 {METER_FARADS:g}",
             ".ic v(qmeter)=0"]
 
@@ -723,7 +723,8 @@ def report_text(results, record):
              f"trtol at {STEP_CHECK_TRTOL:g} in place of its default 7, and must agree within "
              f"{STEP_CHECK_LIMIT:.0%}. The delays at tt were run again at a quarter of their step.",
              "",
-             *_table(["figure", "at the step", "at a quarter step", "change (%)"],
+             *_table(["figure", "at the step", f"at a quarter step, trtol {STEP_CHECK_TRTOL:g} for energy",
+                      "change (%)"],
                      [[f"energy, {name} (fJ)", f"{results['step', 'energy'][name] * 1e15:.2f}",
                        f"{results['quarter', 'energy'][name] * 1e15:.2f}",
                        f"{100 * (results['step', 'energy'][name] / results['quarter', 'energy'][name] - 1):+.2f}"]
