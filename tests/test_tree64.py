@@ -271,11 +271,16 @@ def test_fixture_load_and_count():
 # Worst delay
 # ---------------------------------------------------------------------------
 
-def good_edges(delays=(4.1e-10, 3.9e-10, 4.3e-10, 3.8e-10)):
+def good_edges(delays=(4.1e-10, 3.9e-10, 4.3e-10, 3.8e-10), pins=None, drivers=None):
+    """Edges in the bench's order; pin delays default to 60 ps under the delays."""
+    pins = [delay - 6e-11 for delay in delays] if pins is None else pins
+    drivers = [6e-11] * 4 if drivers is None else drivers
     edges = []
-    for (pattern, edge), delay in zip([(p, e) for p in (0, 1) for e in ("rise", "fall")], delays):
+    for (pattern, edge), delay, pin, driver in zip([(p, e) for p in (0, 1) for e in ("rise", "fall")],
+                                                   delays, pins, drivers):
         old, new = tree64.expected_levels(pattern, edge)
-        edges.append(Edge(pattern, edge, delay, old * VDD + 0.001, new * VDD - 0.001 if new else 0.001))
+        edges.append(Edge(pattern, edge, delay, pin, driver, old * VDD + 0.001,
+                          new * VDD - 0.001 if new else 0.001))
     return edges
 
 
@@ -290,15 +295,27 @@ def test_expected_levels():
 def test_worst_delay_picks_the_greatest(where):
     delays = [3.0e-10, 3.1e-10, 2.9e-10, 3.05e-10]
     delays[where] = 5.5e-10
-    assert tree64.worst_delay(good_edges(delays), VDD) == 5.5e-10
-    assert tree64.worst_delay(list(reversed(good_edges(delays))), VDD) == 5.5e-10
+    assert tree64.worst_delay(good_edges(delays), VDD).delay == 5.5e-10
+    assert tree64.worst_delay(list(reversed(good_edges(delays))), VDD).delay == 5.5e-10
 
 
 def test_worst_delay_greatest_first_and_last():
     edges = good_edges((6e-10, 4e-10, 3e-10, 2e-10))
-    assert tree64.worst_delay(edges, VDD) == 6e-10
+    assert tree64.worst_delay(edges, VDD).delay == 6e-10
     edges = good_edges((2e-10, 3e-10, 4e-10, 6e-10))
-    assert tree64.worst_delay(edges, VDD) == 6e-10
+    assert tree64.worst_delay(edges, VDD).delay == 6e-10
+
+
+@pytest.mark.parametrize("where", range(4))
+def test_worst_pin_delay_is_picked_on_its_own(where):
+    """The pin's worst edge differs from the select input's, in both orders."""
+    delays = [5.0e-10, 5.2e-10, 5.1e-10, 5.3e-10]
+    pins = [4.4e-10, 4.5e-10, 4.3e-10, 4.2e-10]
+    delays[where], pins[(where + 1) % 4] = 6.0e-10, 5.5e-10
+    drivers = [6.0e-11, 6.6e-11, 5.9e-11, 6.5e-11]
+    for edges in (good_edges(delays, pins, drivers), list(reversed(good_edges(delays, pins, drivers)))):
+        found = tree64.worst_delay(edges, VDD)
+        assert (found.delay, found.pin, found.driver) == (6.0e-10, 5.5e-10, (5.9e-11, 6.6e-11))
 
 
 @pytest.mark.parametrize("which", range(4))
@@ -323,6 +340,15 @@ def test_worst_delay_needs_a_delay(delay):
         tree64.worst_delay(edges, VDD)
 
 
+@pytest.mark.parametrize("field, name", [("pin", "delay from the select pin"), ("driver", "select driver time")])
+@pytest.mark.parametrize("value", [math.nan, 0.0, -1e-12])
+def test_worst_delay_needs_pin_and_driver(field, name, value):
+    edges = good_edges()
+    setattr(edges[1], field, value)
+    with pytest.raises(BenchError, match=f"no {name} was measured on S1 fall with d0, d1 = \\(0, 1\\)"):
+        tree64.worst_delay(edges, VDD)
+
+
 def test_worst_delay_of_no_edges():
     with pytest.raises(BenchError, match="no S1 edge"):
         tree64.worst_delay([], VDD)
@@ -338,7 +364,7 @@ def test_worst_delay_settled_share(field):
             edges = good_edges()
             setattr(edges[which], field, level * VDD + toward * (limit + margin))
             if passes:
-                assert tree64.worst_delay(edges, VDD) == 4.3e-10
+                assert tree64.worst_delay(edges, VDD).delay == 4.3e-10
             else:
                 with pytest.raises(BenchError, match="does not toggle"):
                     tree64.worst_delay(edges, VDD)
@@ -360,14 +386,14 @@ def test_read_measures_of_a_log():
 def test_delay_edges_of_a_log():
     edges = tree64.delay_edges(tree64.read_measures((CASES / "delay_tg.txt").read_text()))
     assert [(e.pattern, e.edge) for e in edges] == [(0, "rise"), (0, "fall"), (1, "rise"), (1, "fall")]
-    assert edges[0] == Edge(0, "rise", 4.1e-10, 1.2e-3, 1.1991)
+    assert edges[0] == Edge(0, "rise", 4.1e-10, 3.5e-10, 6.0e-11, 1.2e-3, 1.1991)
     with pytest.raises(BenchError, match=r"no delay was measured on S1 fall with d0, d1 = \(1, 0\)"):
         tree64.worst_delay(edges, VDD)
 
 
 def test_canned_log_passes():
     edges = tree64.delay_edges(tree64.read_measures((CASES / "delay_pass.txt").read_text()))
-    assert tree64.worst_delay(edges, VDD) == 4.3e-10
+    assert tree64.worst_delay(edges, VDD) == tree64.Delay(4.3e-10, 3.7e-10, (5.8e-11, 6.6e-11))
 
 
 def test_failed_measure_lines():
@@ -380,7 +406,7 @@ def test_failed_measure_lines():
     assert all(math.isnan(value) for value in found.values())
 
 
-@pytest.mark.parametrize("name", [f"{kind}_p{p}_{e}" for kind in ("delay", "before", "after")
+@pytest.mark.parametrize("name", [f"{kind}_p{p}_{e}" for kind in ("delay", "pin", "driver", "before", "after")
                                   for p in (0, 1) for e in ("rise", "fall")])
 def test_missing_measurement(name):
     text = "\n".join(line for line in (CASES / "delay_pass.txt").read_text().splitlines()
@@ -410,11 +436,91 @@ def test_delay_deck_measures_what_the_reader_needs():
     corner = spice.Corner("tt", "tt", VDD, 25.0)
     deck = tree64.delay_deck(TREES["tg"], tree_ports(), corner, ["* header"])
     named = re.findall(r"^meas tran (\w+) ", deck, re.M)
-    needed = {f"{kind}_p{p}_{e}" for kind in ("delay", "before", "after")
+    needed = {f"{kind}_p{p}_{e}" for kind in ("delay", "pin", "driver", "before", "after")
               for p in (0, 1) for e in ("rise", "fall")}
     assert sorted(named) == sorted(needed)
     assert "set num_threads=1" in deck and deck.count("\ntran ") == 2
     assert deck.count(" wt_tgmux2_1\n") == 63
+    tree64.check_delay_deck(deck)
+
+
+# ---------------------------------------------------------------------------
+# Delay reference
+# ---------------------------------------------------------------------------
+
+def tg_deck():
+    return tree64.delay_deck(TREES["tg"], tree_ports(), spice.Corner("tt", "tt", VDD, 25.0), ["* header"])
+
+
+def edited(deck, kind, node, count=1):
+    """The deck with the start of count measures of one kind moved to node."""
+    pattern = re.compile(rf"^(meas tran {kind}_\w+ trig v\()(\w+)(\))", re.M)
+    return pattern.sub(lambda match: match[1] + node + match[3], deck, count=count)
+
+
+def test_delay_measures_start_at_the_select_source():
+    deck = tg_deck()
+    for line in deck.splitlines():
+        if line.startswith(("meas tran delay_", "meas tran driver_")):
+            assert " trig v(sin1) " in line, line
+        elif line.startswith("meas tran pin_"):
+            assert " trig v(s1) " in line, line
+    assert re.search(r"^vsin1 sin1 0 pwl\(", deck, re.M)
+
+
+@pytest.mark.parametrize("node", ["s1", "s1_n", "sin2", "y", "d0", "SIN1x"])
+@pytest.mark.parametrize("count", [1, 4])
+def test_delay_measure_from_another_node_fails(node, count):
+    with pytest.raises(BenchError, match=f"measure delay_p0_rise starts at {node}, not at sin1"):
+        tree64.check_delay_deck(edited(tg_deck(), "delay", node, count))
+
+
+@pytest.mark.parametrize("kind, node, start", [("driver", "s1_n", "sin1"), ("pin", "sin1", "s1"),
+                                               ("pin", "s1_n", "s1")])
+def test_pin_and_driver_measures_from_another_node_fail(kind, node, start):
+    with pytest.raises(BenchError, match=f"measure {kind}_p0_rise starts at {node}, not at {start}"):
+        tree64.check_delay_deck(edited(tg_deck(), kind, node))
+
+
+def test_delay_measure_in_capitals_passes():
+    """ngspice folds the case of node names."""
+    tree64.check_delay_deck(edited(tg_deck(), "delay", "SIN1", 4))
+
+
+def test_delay_measure_of_a_renamed_source_fails():
+    """A source on another node than the one the measures start at."""
+    deck = tg_deck().replace("\nvsin1 sin1 0 ", "\nvsin1 sin1x 0 ")
+    with pytest.raises(BenchError, match="starts at sin1, not at sin1x"):
+        tree64.check_delay_deck(deck)
+
+
+@pytest.mark.parametrize("change", ["no source", "two sources", "floating source"])
+def test_delay_deck_without_one_grounded_source_fails(change):
+    deck = tg_deck()
+    line = next(line for line in deck.splitlines() if line.startswith("vsin1 "))
+    deck = {"no source": deck.replace(line + "\n", ""),
+            "two sources": deck.replace(line, f"{line}\n{line}"),
+            "floating source": deck.replace(line, line.replace(" sin1 0 ", " sin1 sin2 "))}[change]
+    with pytest.raises(BenchError, match="no single select source vsin1"):
+        tree64.check_delay_deck(deck)
+
+
+@pytest.mark.parametrize("kind", ["delay", "pin", "driver"])
+def test_delay_deck_without_a_kind_of_measure_fails(kind):
+    deck = "\n".join(line for line in tg_deck().splitlines() if not line.startswith(f"meas tran {kind}_"))
+    with pytest.raises(BenchError, match=f"has no {kind} measure"):
+        tree64.check_delay_deck(deck)
+
+
+def test_finish_checks_the_deck_that_ran():
+    deck = edited(tg_deck(), "delay", "s1", 4)
+    setting = tree64.Setting(spice.Corner("tt", "tt", VDD, 25.0), [], None, Path("unused"))
+    one = tree64.Run("delay_tg", Path("unused"), deck, log=(CASES / "delay_pass.txt").read_text())
+    plan = tree64.Plan(setting, "delay", [one], [("tg", None)])
+    with pytest.raises(BenchError, match="starts at s1, not at sin1"):
+        tree64.finish(plan)
+    one.deck = tg_deck()
+    assert tree64.finish(plan)["tg"].delay == 4.3e-10
 
 
 # ---------------------------------------------------------------------------
@@ -728,6 +834,8 @@ def test_delay_of_every_tree(bench, monkeypatch, capsys):
     lines = out.splitlines()
     assert [line for line in lines if line.startswith("delay_")] == [
         f"delay_{name}_ps = 430.00" for name in TREES]
+    assert [line for line in lines if line.startswith("pin_delay_")] == [
+        f"pin_delay_{name}_ps = 370.00" for name in TREES]
     assert [line for line in lines if line.startswith("mixed_over_")] == [
         f"mixed_over_{name}_delay = 1.0000" for name in tree64.RATIOS]
     for name in TREES:
@@ -827,7 +935,8 @@ def test_sigterm_stops_ngspice(bench):
 def full_results(coarse, fine):
     results = {}
     for corner in ("tt", "ss", "step"):
-        results[corner, "delay"] = {name: 1e-10 * (k + 2) for k, name in enumerate(TREES)}
+        results[corner, "delay"] = {name: tree64.Delay(1e-10 * (k + 2), 1e-10 * (k + 1.5), (5e-11, 6e-11))
+                                    for k, name in enumerate(TREES)}
     for corner in ("tt", "ss"):
         results[corner, "energy"] = {name: 1e-13 * (k + 2) for k, name in enumerate(TREES)}
     results["step", "energy"] = {"mixed": coarse, "kitmux4": 5e-13}
@@ -849,6 +958,7 @@ def test_report_gives_every_tree_and_ratio():
     for name in TREES:
         assert f"   * - {name}\n" in text
     assert "     - 400.0\n" in text and "     - 0.800\n" in text
+    assert "     - 350.0\n" in text and "     - 0.778\n" in text and "     - 50.0 to 60.0\n" in text
     assert "at commit abc1234 on 2026-12-20, which ran 6 ngspice processes at a time and took 10 minutes" in text
 
 

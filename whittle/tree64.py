@@ -220,6 +220,8 @@ def stepped(levels, start, vdd):
 
 PATTERNS = ((0, 1), (1, 0))             # d0, d1 that make Y toggle with S1
 EDGES    = ("rise", "fall")
+SOURCE   = "sin1"                       # select input ahead of the two drivers
+PIN      = "s1"                         # the trees' select pin S1
 
 
 def delay_window(corner):
@@ -237,7 +239,7 @@ def delay_deck(tree, ports, corner, header, step_ns=DELAY_STEP_NS):
     lines.append(f"vdin0 din0 0 {{pattern*{corner.vdd:g}}}")
     lines.append(f"vdin1 din1 0 {{(1-pattern)*{corner.vdd:g}}}")
     lines += [f"vdin{k} din{k} 0 0" for k in range(2, INPUTS)]
-    lines.append(f"vsin1 sin1 0 {pwl([(0, 0), (rise, 0), (rise + EDGE_NS, corner.vdd), (fall, corner.vdd), (fall + EDGE_NS, 0)])}")
+    lines.append(f"vsin1 {SOURCE} 0 {pwl([(0, 0), (rise, 0), (rise + EDGE_NS, corner.vdd), (fall, corner.vdd), (fall + EDGE_NS, 0)])}")
     lines += [f"vsin{level} sin{level} 0 0" for level in range(2, LEVELS + 1)]
     lines += fixtures()
     lines.append(f"* {tree.name} tree")
@@ -249,8 +251,12 @@ def delay_deck(tree, ports, corner, header, step_ns=DELAY_STEP_NS):
         lines.append(f"tran {ns(step_ns / 5)} {ns(stop)} 0 {ns(step_ns)}")
         for edge, (start, end) in zip(EDGES, ((rise, fall), (fall, stop))):
             tag = f"p{pattern}_{edge}"
-            lines.append(f"meas tran delay_{tag} trig v(s1) val={half:g} {edge}=1 "
+            lines.append(f"meas tran delay_{tag} trig v({SOURCE}) val={half:g} {edge}=1 "
                          f"targ v(y) val={half:g} td={ns(start)} cross=1")
+            lines.append(f"meas tran pin_{tag} trig v({PIN}) val={half:g} {edge}=1 "
+                         f"targ v(y) val={half:g} td={ns(start)} cross=1")
+            lines.append(f"meas tran driver_{tag} trig v({SOURCE}) val={half:g} {edge}=1 "
+                         f"targ v({PIN}) val={half:g} {edge}=1")
             lines.append(f"meas tran before_{tag} find v(y) at={ns(start)}")
             lines.append(f"meas tran after_{tag} find v(y) at={ns(end - 0.01)}")
     lines += [".endc", ".end"]
@@ -261,9 +267,19 @@ def delay_deck(tree, ports, corner, header, step_ns=DELAY_STEP_NS):
 class Edge:
     pattern: int
     edge:    str
-    delay:   float                     # s, nan when not measured
+    delay:   float                     # s from the select input, nan when not measured
+    pin:     float                     # s from the select pin
+    driver:  float                     # s from the select input to the select pin
     before:  float                     # V
     after:   float                     # V
+
+
+@dataclass
+class Delay:
+    """Worst delays of one tree over its edges, each picked on its own."""
+    delay:  float                      # s from the select input
+    pin:    float                      # s from the select pin
+    driver: tuple                      # least and greatest s from input to pin
 
 
 def expected_levels(pattern, edge):
@@ -293,7 +309,7 @@ def delay_edges(measures):
     for pattern, _ in enumerate(PATTERNS):
         for edge in EDGES:
             tag = f"p{pattern}_{edge}"
-            names = [f"delay_{tag}", f"before_{tag}", f"after_{tag}"]
+            names = [f"{kind}_{tag}" for kind in ("delay", "pin", "driver", "before", "after")]
             if any(name not in measures for name in names):
                 raise BenchError(f"the log has no measurement {' or '.join(n for n in names if n not in measures)}")
             edges.append(Edge(pattern, edge, *(measures[name] for name in names)))
@@ -301,7 +317,7 @@ def delay_edges(measures):
 
 
 def worst_delay(edges, vdd):
-    """Worst delay of the edges, each of which must toggle Y rail to rail."""
+    """Worst delays of the edges, each of which must toggle Y rail to rail."""
     if not edges:
         raise BenchError("no S1 edge was measured")
     for edge in edges:
@@ -311,9 +327,35 @@ def worst_delay(edges, vdd):
             if not math.isfinite(volts) or abs(volts - level * vdd) > SETTLED * vdd:
                 raise BenchError(f"Y does not toggle on {where}: {name} the edge it is "
                                  f"{volts:.3g} V, not {level * vdd:.3g} V")
-        if not math.isfinite(edge.delay) or edge.delay <= 0:
-            raise BenchError(f"no delay was measured on {where}")
-    return max(edge.delay for edge in edges)
+        for name, value in (("delay", edge.delay), ("delay from the select pin", edge.pin),
+                            ("select driver time", edge.driver)):
+            if not math.isfinite(value) or value <= 0:
+                raise BenchError(f"no {name} was measured on {where}")
+    drivers = [edge.driver for edge in edges]
+    return Delay(max(edge.delay for edge in edges), max(edge.pin for edge in edges),
+                 (min(drivers), max(drivers)))
+
+
+def check_delay_deck(deck):
+    """The delay measures start at the select source and the pin measures at S1."""
+    sources = [line.split() for line in deck.splitlines() if line.lower().startswith("vsin1 ")]
+    if len(sources) != 1 or len(sources[0]) < 4 or sources[0][2] != "0":
+        raise BenchError("the delay deck has no single select source vsin1 to ground")
+    source = sources[0][1]
+    starts = {"delay": source, "pin": PIN, "driver": source}
+    found = set()
+    for line in deck.splitlines():
+        match = re.match(r"meas\s+tran\s+(delay|pin|driver)_(\w+)\s", line, re.I)
+        if not match:
+            continue
+        trigger = re.search(r"\btrig\s+v\((\w+)\)", line, re.I)
+        if trigger is None or trigger[1].lower() != starts[match[1]].lower():
+            node = trigger[1] if trigger else "no node"
+            raise BenchError(f"the delay deck's measure {match[1]}_{match[2]} starts at {node}, "
+                             f"not at {starts[match[1]]}")
+        found.add(match[1])
+    if found != set(starts):
+        raise BenchError(f"the delay deck has no {' or '.join(sorted(set(starts) - found))} measure")
 
 
 # ---------------------------------------------------------------------------
@@ -569,6 +611,8 @@ def finish(plan, data=None):
         raise BenchError("; ".join(failed))
     vdd = plan.setting.corner.vdd
     if plan.kind == "delay":
+        for one in plan.runs:
+            check_delay_deck(one.deck)
         return {name: worst_delay(delay_edges(read_measures(one.log)), vdd)
                 for (name, _), one in zip(plan.parts, plan.runs)}
     total, count = {}, {}
@@ -699,11 +743,25 @@ def report_text(results, record):
              "1. Delay",
              "--------",
              "",
-             "The table gives the worst 50% delay from S1 to Y over both S1 edges and both data "
-             f"patterns that make Y toggle, with S2 to S6 held low, at a maximum step of "
-             f"{DELAY_STEP_NS * 1000:g} ps.",
+             "The first table gives the worst 50% delay from the select input S1, ahead of its two "
+             "driver inverters, to Y over both S1 edges and both data patterns that make Y toggle, "
+             f"with S2 to S6 held low, at a maximum step of {DELAY_STEP_NS * 1000:g} ps. The "
+             "specification's delay ratios are taken from it.",
              "",
-             *_corner_table(results, corners, "delay", "ps", 1e12),
+             *_corner_table(results, corners, "delay", "ps", 1e12, lambda value: value.delay),
+             "",
+             "The second table gives the worst delay of the same edges from the trees' select pin S1, "
+             "the output of the second driver inverter, which does not charge a tree for the load "
+             "on its select lines.",
+             "",
+             *_corner_table(results, corners, "delay", "ps", 1e12, lambda value: value.pin),
+             "",
+             "The third table gives the least and greatest time of the two driver inverters of S1, "
+             "from the select input to the select pin, over the same edges.",
+             "",
+             *_table(["tree", *[f"{corner} (ps)" for corner in corners]],
+                     [[name, *[_span(results[corner, "delay"][name].driver) for corner in corners]]
+                      for name in TREES]),
              "",
              "2. Energy",
              "---------",
@@ -729,22 +787,30 @@ def report_text(results, record):
                        f"{results['quarter', 'energy'][name] * 1e15:.2f}",
                        f"{100 * (results['step', 'energy'][name] / results['quarter', 'energy'][name] - 1):+.2f}"]
                       for name in ("mixed", "kitmux4")]
-                     + [[f"delay, {name} (ps)", f"{results['tt', 'delay'][name] * 1e12:.2f}",
-                         f"{results['step', 'delay'][name] * 1e12:.2f}",
-                         f"{100 * (results['tt', 'delay'][name] / results['step', 'delay'][name] - 1):+.2f}"]
+                     + [[f"delay, {name} (ps)", f"{results['tt', 'delay'][name].delay * 1e12:.2f}",
+                         f"{results['step', 'delay'][name].delay * 1e12:.2f}",
+                         f"{100 * (results['tt', 'delay'][name].delay / results['step', 'delay'][name].delay - 1):+.2f}"]
                         for name in TREES]),
              ""]
     return "\n".join(lines)
 
 
-def _corner_table(results, corners, kind, unit, scale):
+def _corner_table(results, corners, kind, unit, scale, figure=lambda value: value):
     """Each tree's figure at every corner, and mixed over it."""
+    def value(corner, name):
+        return figure(results[corner, kind][name])
+
     header = ["tree", *[f"{corner} ({unit})" for corner in corners],
               *[f"mixed over tree, {corner}" for corner in corners]]
-    rows = [[name, *[f"{results[corner, kind][name] * scale:.1f}" for corner in corners],
-             *[f"{results[corner, kind]['mixed'] / results[corner, kind][name]:.3f}" for corner in corners]]
+    rows = [[name, *[f"{value(corner, name) * scale:.1f}" for corner in corners],
+             *[f"{value(corner, 'mixed') / value(corner, name):.3f}" for corner in corners]]
             for name in TREES]
     return _table(header, rows)
+
+
+def _span(driver):
+    least, greatest = driver
+    return f"{least * 1e12:.1f} to {greatest * 1e12:.1f}"
 
 
 def _table(header, rows):
@@ -792,9 +858,12 @@ def main(argv=None):
         if arguments.bench == "delay":
             plan = plan_delays(where, names)
             execute([plan], arguments.jobs)
-            figures = finish(plan)
-            for name, value in figures.items():
-                print(f"delay_{name}_ps = {value * 1e12:.2f}")
+            found = finish(plan)
+            for name, value in found.items():
+                print(f"delay_{name}_ps = {value.delay * 1e12:.2f}")
+            for name, value in found.items():
+                print(f"pin_delay_{name}_ps = {value.pin * 1e12:.2f}")
+            figures = {name: value.delay for name, value in found.items()}
             for name, value in ratios(figures, "delay").items():
                 print(f"{name} = {value:.4f}")
         else:
