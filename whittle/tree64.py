@@ -667,9 +667,10 @@ def full(out, jobs, chunks, vectors_count, report, from_logs=False):
     if from_logs:
         record = read_record(record_path, chunks, vectors_count)
         for one in runs:
-            log = one.folder / f"{one.name}.log"
-            if not log.is_file():
-                raise BenchError(f"the full run in {out} has no log {log}")
+            log, deck = one.folder / f"{one.name}.log", one.folder / f"{one.name}.sp"
+            if not log.is_file() or not deck.is_file():
+                raise BenchError(f"the full run in {out} has no log {log} or deck {deck}")
+            one.deck = deck.read_text()
             _judge(one, 0)
     else:
         record = {"commit": _run_name(), "date": time.strftime("%Y-%m-%d"), "jobs": jobs,

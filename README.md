@@ -282,10 +282,24 @@ The two signoff benches of signoff/whittle.toml call the module as commands. Eac
 
 | bench | command | corners | prints |
 |---|---|---|---|
-| tree64 | `python3 -m whittle.tree64 delay` | tt, ss | delay_ARCH_ps for the five trees, mixed_over_kitmux2_delay, mixed_over_kitmux4_delay, mixed_over_tg_delay, mixed_over_tri_delay |
+| tree64 | `python3 -m whittle.tree64 delay` | tt, ss | delay_ARCH_ps and pin_delay_ARCH_ps for the five trees, mixed_over_kitmux2_delay, mixed_over_kitmux4_delay, mixed_over_tg_delay, mixed_over_tri_delay |
 | tree64_energy | `python3 -m whittle.tree64 energy` | tt | energy_mixed_fj, energy_kitmux4_fj, mixed_over_kitmux4_energy |
 
-tree64 holds S2 to S6 low and runs two transients per tree, one for each data pattern that makes Y follow S1 (d0, d1 = 0, 1 and 1, 0). In each, S1 rises and then falls, and the delay is taken from the 50% crossing of S1, the true select net at the tree, to the first 50% crossing of Y. Y is read before each edge and at the end of its window, and both levels must lie within 10% of VDD of the rails that the tree's function gives. The figure is the worst of the four edges. An edge where Y does not toggle, a failed measurement, an ngspice error and a run that ngspice did not finish all make the command exit 1 and print no delay. Each window is 1.5 ns at tt and 2.5 ns at ss, at a maximum step of 10 ps.
+tree64 holds S2 to S6 low and runs two transients per tree, one for each data pattern that makes Y follow S1 (d0, d1 = 0, 1 and 1, 0). In each, the select input sin1 rises and then falls. The delay, delay_ARCH_ps, is taken from the 50% crossing of sin1, the ideal source ahead of the two S1 driver inverters, to the first 50% crossing of Y. A tree that loads its select lines more slows its own drivers and pays for it, and the TG and tri-state trees also pay for the lead of S1_N over S1. The ratios that the specification bounds are taken from this delay. Beside it, pin_delay_ARCH_ps is taken from the 50% crossing of s1, the output of the second driver inverter and the trees' select pin S1, as the bench did before commit 8c5d701. The difference of the two, the drivers' time from sin1 to s1, is measured too.
+
+Y is read before each edge and at the end of its window, and both levels must lie within 10% of VDD of the rails that the tree's function gives. Each figure is the worst of the four edges, picked on its own. An edge where Y does not toggle, a failed measurement, an ngspice error and a run that ngspice did not finish all make the command exit 1 and print no delay. So does a deck whose delay or driver measures start at any node but that of the select source vsin1, or whose pin measures start anywhere but s1. Each window is 1.5 ns at tt and 2.5 ns at ss, at a maximum step of 10 ps.
+
+`make tree64-full` on commit 8c5d701 on 2026-12-20 gave the delays below, in ps, from both references. It was started under `taskset -c 1-7` and moved to cores 2 to 7 after five minutes, so its seven ngspice processes shared six cores for most of its 44 minutes. doc/tree64.rst holds the delays with the drivers' times, the energies and the step checks of that run.
+
+| tree | tt, from sin1 | tt, from s1 | ss, from sin1 | ss, from s1 | mixed over tree, tt, from sin1 | mixed over tree, tt, from s1 |
+|---|---|---|---|---|---|---|
+| tg | 669.8 | 604.0 | 1094.0 | 996.8 | 0.820 | 0.802 |
+| tri | 518.5 | 445.3 | 824.3 | 715.7 | 1.060 | 1.087 |
+| mixed | 549.4 | 484.2 | 886.5 | 790.4 | | |
+| kitmux2 | 781.0 | 726.7 | 1244.5 | 1165.6 | 0.703 | 0.666 |
+| kitmux4 | 671.9 | 619.7 | 1074.4 | 998.6 | 0.818 | 0.781 |
+
+At tt the S1 drivers took 73 to 81 ps on the tri tree, 59 to 66 ps on the TG and mixed trees and 52 to 55 ps on the kitmux4 tree. Timed from sin1, the mixed tree's lead over the kit trees shrinks, from 0.781 to 0.818 of the kitmux4 tree at tt, and the tri tree, whose select lines carry the most gate capacitance, comes closer to the mixed tree, which it leads by 6.0% in place of 8.7%.
 
 tree64_energy drives 1000 select vectors at 100 MHz, drawn with seed 64, while the data inputs hold the pattern drawn with seed 65. Each select level moves 0.1 ns into its period. The energy per vector is the charge that vmeas delivers over the run, times VDD, over the number of vectors. Y must lie within 10% of VDD of its expected level 50 ps before the end of every period, or the command fails. The sequence is run in four chunks per tree, each starting from the operating point of the vector before it, which the settling check allows.
 
@@ -293,7 +307,9 @@ A charge meter reads the charge. A current-controlled source copies the current 
 
 `make tree64` runs both benches outside signoff on the netlists in build/extracted, at CORNER (default tt). `make tree64-full` runs the full table of architecture section 7, all five trees at both corners with 1000 vectors, with the step checks, and writes doc/tree64.rst. Its energy step check runs the first 100 vectors of the mixed and kitmux4 trees again at a quarter of the maximum step and at trtol 1, and each energy must agree within 1%. It takes about four CPU-hours and is run at each review and before a release, never in CI. It keeps the commit, date, process count and wall time of the run in build/tree64/tree64/run.json, and `python3 -m whittle.tree64 full --from-logs` writes the report again from that run's logs without simulating.
 
-tests/test_tree64.py tests the wiring of every tree against its function, the fixtures, the decks, the worst-edge pick with unequal delays in every order, the settling limit just inside and just past 10%, the measurement reader on failed, missing and garbled measurements, the energy arithmetic and its sign, the chunks, and the command's exit status with a stand-in ngspice that fails, reports an error, is killed or prints no measurement, and when the bench itself is stopped. tests/test_tree64_energy.py holds the TG tree's energy to a hand count (section 10.10), and the charge meter to a hand count on a deck in which the measured supply ramps up at 1 ns into a 100 fF capacitor behind 1 kohm and a 1 Mohm leak. At the bench's maximum step the meter must read within 0.1% of 142.77 fC, the sum of 120 fC for the capacitor and 22.77 fC for the leak over 20 ns. It read 142.770 fC, where the trapezoid over the samples read 142.52 fC. A deck whose readout lacks its meter must fail.
+tests/test_tree64.py tests the wiring of every tree against its function, the fixtures, the decks, the start node of every delay measure, the worst-edge pick with unequal delays in every order and with the select input's and the pin's worst on different edges, the settling limit just inside and just past 10%, the measurement reader on failed, missing and garbled measurements, the energy arithmetic and its sign, the chunks, and the command's exit status with a stand-in ngspice that fails, reports an error, is killed or prints no measurement, and when the bench itself is stopped. tests/test_tree64_energy.py holds the TG tree's energy to a hand count (section 10.10), and the charge meter to a hand count on a deck in which the measured supply ramps up at 1 ns into a 100 fF capacitor behind 1 kohm and a 1 Mohm leak. At the bench's maximum step the meter must read within 0.1% of 142.77 fC, the sum of 120 fC for the capacitor and 22.77 fC for the leak over 20 ns. It read 142.770 fC, where the trapezoid over the samples read 142.52 fC. A deck whose readout lacks its meter must fail.
+
+tests/test_tree64_select.py runs the TG tree's delay deck at tt and holds the drivers' time from sin1 to s1 on each edge to a hand estimate within a factor of 1.5. An inverter of m standard widths is taken to drive its net as sg13g2_inv_1 drives a load m times smaller, by the delay and transition tables of the kit's Liberty. The first inverter drives the S_N pins of the tree cells and the gates of the second inverter, the second drives the S pins, with the pin capacitances of the library's Liberty and the counts and widths read from the deck. Either inverter's share alone lies more than 1.5 times below the measured time, so a reference one inverter off or a driver left out fails. The test also holds each edge's delay to the sum of its pin delay and driver time.
 
 ## 7. Use in OpenROAD-flow-scripts
 
@@ -470,22 +486,22 @@ signoff plants three faults in a copy of the project. tests/faults/tg_drop_pmos.
 
 ### 10.1 CI stage times
 
-The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run` on clean clones of commit adada7b on 2026-12-20, one held to two cores by `taskset -c 2,3` and one with all eight cores of the machine, run one after the other. For all but the last seven minutes of the two-core run another two-core run of the commit before, which is not used here, ran beside it on cores 0 and 1. The library stage extracts and characterises the cells, the block stage routes block/mux64, and the check stage holds pytest, the block timing, the timing cross-check and signoff, whose spec check runs tree64 and tree64_energy. pytest passed 623 tests with one expected failure, the listed miss of section 4, and both runs ended SIGNOFF OPEN with exit 0. The first column keeps the two-core run of commit e0fe5f0, from before the charge meter of section 6.3 and the pin access changes of sections 7.1 and 7.2.
+The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run` on clean clones, all on 2026-12-20. Commit adada7b was run held to two cores by `taskset -c 2,3` and then with all eight cores of the machine. For all but the last seven minutes of its two-core run another two-core CI run, which is not used here, ran beside it on cores 0 and 1. Commit 8c5d701, which times the 64:1 bench from its select input and adds tests/test_tree64_select.py, was run held to two cores by `taskset -c 0,1`. For all but its last seven minutes `make tree64-full` ran beside it on cores 2 to 7. The library stage extracts and characterises the cells, the block stage routes block/mux64, and the check stage holds pytest, the block timing, the timing cross-check and signoff, whose spec check runs tree64 and tree64_energy. pytest passed 623 tests on adada7b and 670 on 8c5d701, each with one expected failure, the listed miss of section 4, and every run ended SIGNOFF OPEN with exit 0.
 
-| stage | two cores, e0fe5f0 (s) | two cores (s) | eight cores (s) | architecture's budget, two cores (s) |
+| stage | two cores, adada7b (s) | two cores, 8c5d701 (s) | eight cores, adada7b (s) | architecture's budget, two cores (s) |
 |---|---|---|---|---|
-| install (apt, venv, pip) | 19 | 19 | 17 | 240 |
-| library (GDS, LEF, extraction, Liberty and Verilog of four cells) | 259 | 439 | 154 | 840 for 12 cells |
-| block (block/mux64 through OpenROAD-flow-scripts) | 424 | 196 | 124 | 360 |
-| pytest | 674 | 386 | 252 | 360 |
-| block timing | 2 | 1 | 2 | |
-| timing cross-check | 48 | 37 | 39 | |
-| signoff run | 2879 | 1775 | 520 | 1260 |
-| of which the spec check, with tree64 and tree64_energy | 2808 | 1704 | 479 | 780 |
-| check (pytest, timing, cross-check and signoff run) | 3607 | 2204 | 815 | |
-| whole run | 4309 | 2858 | 1110 | 3060 |
+| install (apt, venv, pip) | 19 | 15 | 17 | 240 |
+| library (GDS, LEF, extraction, Liberty and Verilog of four cells) | 439 | 506 | 154 | 840 for 12 cells |
+| block (block/mux64 through OpenROAD-flow-scripts) | 196 | 210 | 124 | 360 |
+| pytest | 386 | 417 | 252 | 360 |
+| block timing | 1 | 2 | 2 | |
+| timing cross-check | 37 | 48 | 39 | |
+| signoff run | 1775 | 1576 | 520 | 1260 |
+| of which the spec check, with tree64 and tree64_energy | 1704 | 1514 | 479 | 780 |
+| check (pytest, timing, cross-check and signoff run) | 2204 | 2047 | 815 | |
+| whole run | 2858 | 2778 | 1110 | 3060 |
 
-On two cores the run takes 47.6 minutes, within the 51 of the architecture's budget and the 60 that CI allows. Every later change that adds CI time brings the two-core column up to date with its run, and a run past 60 minutes puts whittle-tree:ci:two-cores back in signoff/pending. The library stage grew from 259 s with the slew cover of section 5.1. In the two-core run signoff ran tree64 at both corners in 5.4 minutes and tree64_energy in 25.5 minutes, beside its other checks, among them the arcs check at 1319 s. On eight cores they took 2.2 and 7.9 minutes. The architecture's budget gives the two benches 3 and 10 minutes, and signoff/pending keeps that miss (whittle-tree:review:R1). pytest still lies above its line, and the signoff run too.
+On two cores the run of 8c5d701 takes 46.3 minutes, within the 51 of the architecture's budget and the 60 that CI allows. Every later change that adds CI time brings the two-core column up to date with its run, and a run past 60 minutes puts whittle-tree:ci:two-cores back in signoff/pending. tests/test_tree64_select.py took 15.2 s when run alone on one core. The library and block stages of 8c5d701, which ran beside the full bench, took longer than those of adada7b, and its signoff run less time. In that run signoff ran tree64 at both corners in 3.7 minutes and tree64_energy in 21.5 minutes, beside its other checks, among them the arcs check at 862 s. On eight cores, in the run of adada7b, they took 2.2 and 7.9 minutes. The architecture's budget gives the two benches 3 and 10 minutes, and signoff/pending keeps that miss (whittle-tree:review:R1). pytest still lies above its line, and the signoff run too.
 
 ### 10.2 Cell areas and wiring
 
@@ -641,21 +657,32 @@ The Liberty of wt_selbuf_4 takes A to S with 1 fF on S_N, while sel_n[1] carries
 
 ### 10.9 64:1 reference bench
 
-`taskset -c 0,1 signoff run signoff/whittle.toml --only spec` on commit b785c5d on 2026-12-20 gave the figures below, on the netlists that signoff extracted. Delays are the worst S1 to Y delay of section 6.3, in ps.
+The spec check of signoff, in the two-core CI run of commit 8c5d701 of section 10.1, gave the ratios below from the delays that tree64 takes from the select input sin1. Its delays equal those of section 6.3 to the last printed digit, since both runs simulate the same decks.
 
-| tree | tt | ss | mixed over tree, tt | mixed over tree, ss |
+| row | tt | ss | limit | result |
 |---|---|---|---|---|
-| tg | 603.95 | 996.78 | 0.802 | 0.793 |
-| tri | 445.29 | 715.69 | 1.087 | 1.104 |
-| mixed | 484.17 | 790.40 | | |
-| kitmux2 | 726.71 | 1165.62 | 0.666 | 0.678 |
-| kitmux4 | 619.70 | 998.56 | 0.781 | 0.792 |
+| mixed over kitmux2, delay | 0.7034 | 0.7124 | at most 1 | met |
+| mixed over kitmux4, delay | 0.8176 | 0.8251 | at most 1 | met |
+| mixed over tg, delay (stretch) | 0.8202 | 0.8103 | at most 1 | met |
+| mixed over tri, delay (stretch) | 1.0595 | 1.0755 | at most 1 | missed |
+| mixed over kitmux4, energy (stretch) | 0.9044 | | at most 1 | met |
 
-Both locked delay rows pass at both corners. Of the stretch rows, which gate nothing, mixed over tg is met, and mixed over tri is missed, by 8.7% at tt and 10.4% at ss.
+Both locked delay rows pass at both corners. The stretch rows gate nothing. Mixed over tri is missed by 6.0% at tt and 7.5% at ss, where the delays from the select pin missed it by 8.7% and 10.4%. tree64_energy gave 493.711 fJ per vector for the mixed tree and 545.927 fJ for the kitmux4 tree at tt. doc/tree64.rst holds the energy of all five trees at both corners from `make tree64-full` on the same commit.
 
-At tt tree64_energy gave 494.60 fJ per vector for the mixed tree and 546.34 fJ for the kitmux4 tree on commit b785c5d, before the charge meter of section 6.3, so mixed_over_kitmux4_energy was 0.905 and its stretch row was met. doc/tree64.rst holds the energy of all five trees at both corners from that commit.
+Section 10.1 gives the times of both benches in that run. The architecture's budget gives them 3 and 10 minutes on two cores, and signoff/pending lists the miss (whittle-tree:review:R1). Each bench's `minutes` in signoff/whittle.toml, 10 and 50, is about twice the longest two-core time measured with the charge meter, 5.4 and 25.5 minutes in the CI run of adada7b.
 
-That run took 2325 s on the two cores. signoff ran tree64 at tt and then at ss in 3.6 minutes, and tree64_energy, started as the tt delays ended, in 36 minutes. Section 10.1 gives the times with the charge meter. The architecture's budget gives the two benches 3 and 10 minutes on two cores, and signoff/pending lists the miss (whittle-tree:review:R1). Each bench's `minutes` in signoff/whittle.toml is about 2.5 times its two-core time.
+#### Select drivers against a hand estimate
+
+`build/venv/bin/python -m pytest -s tests/test_tree64_select.py` on commit 8c5d701 on 2026-12-20 gave the times below for the S1 drivers of the TG tree at tt, in ps. The estimate is that of section 6.3, from the kit's tables of sg13g2_inv_1 with the load of each inverter scaled by its width.
+
+| edge of sin1 | measured, sin1 to s1 | first inverter, estimate | second inverter, estimate | measured over estimate |
+|---|---|---|---|---|
+| rise, d0 = 0 | 59.9 | 36.8 | 31.4 | 0.878 |
+| fall, d0 = 0 | 65.8 | 40.3 | 31.8 | 0.914 |
+| rise, d0 = 1 | 59.9 | 36.8 | 31.4 | 0.879 |
+| fall, d0 = 1 | 65.9 | 40.3 | 31.8 | 0.914 |
+
+The estimate lies 9% to 14% above the measure. Where the difference comes from was not looked into.
 
 The delays use a maximum step of 10 ps. In a trial on commit b785c5d a 1 ps step moved the tri tree's delay by 0.43 ps and the kitmux2 tree's by 1.56 ps. The architecture's first probe used 5 ps.
 
