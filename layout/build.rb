@@ -18,20 +18,27 @@ end
 # Arguments
 # ---------------------------------------------------------------------------
 
-name   = defined?($cell) ? $cell.to_s : ""
-out    = defined?($out) ? $out.to_s : "build/gds"
-source = defined?($source) ? $source.to_s : "cells"
-kit    = defined?($kit) ? $kit.to_s : "ihp-sg13g2"
-fail_build("no cell given (-rd cell=NAME)") if name.empty?
+generator = defined?($cell) ? $cell.to_s : ""
+name      = defined?($name) && !$name.to_s.empty? ? $name.to_s : generator
+out       = defined?($out) ? $out.to_s : "build/gds"
+source    = defined?($source) ? $source.to_s : "cells"
+kit       = defined?($kit) ? $kit.to_s : "ihp-sg13g2"
+fail_build("no cell given (-rd cell=NAME)") if generator.empty?
 
+# A study cell must not take the place of a library cell in the GDS folder
+fail_build("cell name '#{name}' is not a GDS cell name") unless name =~ /\A[A-Za-z_][A-Za-z0-9_]*\z/
+if name != generator && File.exist?(File.join(source, name, "#{name}.rb"))
+  fail_build("cell name #{name} is a library cell of its own; draw #{generator} under another name")
+end
+
+# Values stay text here, because the generator declares which parameters
+# are widths and which are counts
 overrides = {}
 if defined?($params) && !$params.to_s.empty?
   $params.to_s.split(",").each do |pair|
     key, value = pair.split("=", 2)
-    unless value && value =~ /\A\d+(\.\d+)?\z/
-      fail_build("parameter '#{pair}' is not NAME=WIDTH_UM")
-    end
-    overrides[key.strip.to_sym] = (value.to_f * 1000).round
+    fail_build("parameter '#{pair}' is not NAME=VALUE") if value.nil? || key.strip.empty?
+    overrides[key.strip.to_sym] = value
   end
 end
 
@@ -56,8 +63,8 @@ end
 # Draw
 # ---------------------------------------------------------------------------
 
-path = File.join(source, name, "#{name}.rb")
-fail_build("unknown cell #{name}: no #{path}") unless File.exist?(path)
+path = File.join(source, generator, "#{generator}.rb")
+fail_build("unknown cell #{generator}: no #{path}") unless File.exist?(path)
 
 layout = RBA::Layout.new
 layout.dbu = 0.001
@@ -65,7 +72,7 @@ layout.technology_name = "sg13g2"
 
 begin
   load path
-  cell = Whittle::Cells.build(layout, name, overrides)
+  cell = Whittle::Cells.build(layout, generator, overrides, name)
 rescue StandardError => error
   fail_build(error.message)
 end

@@ -94,20 +94,24 @@ def _run(command, environ, what):
     return result.stdout
 
 
-def build_gds(cell, out="build/gds", source="cells", params=None, kit=KIT):
+def build_gds(cell, out="build/gds", source="cells", params=None, kit=KIT, name=None):
+    """Draw the cell's generator into out/NAME.gds, NAME being the cell's by default."""
     paths = kit_paths(kit)
     out, source = Path(out).resolve(), Path(source).resolve()
+    target = name or cell
     environ = dict(os.environ, KLAYOUT_PATH=str(paths["klayout"]))
     command = ["klayout", "-zz", "-rd", f"cell={cell}", "-rd", f"out={out}",
                "-rd", f"source={source}", "-rd", f"kit={kit}"]
+    if name:
+        command += ["-rd", f"name={name}"]
     if params:
         command += ["-rd", "params=" + ",".join(f"{k}={v}" for k, v in params.items())]
     command += ["-r", str(ROOT / "layout" / "build.rb")]
-    _run(command, environ, f"layout of {cell}")
+    _run(command, environ, f"layout of {target}")
 
-    gds = out / f"{cell}.gds"
+    gds = out / f"{target}.gds"
     if not gds.is_file():
-        raise LayoutError(f"layout of {cell} wrote no {gds}")
+        raise LayoutError(f"layout of {target} wrote no {gds}")
     return gds
 
 
@@ -148,16 +152,21 @@ def main(argv=None):
     parser.add_argument("--source", default="cells")
     parser.add_argument("--kit", default=KIT)
     parser.add_argument("--param", action="append", default=[],
-                        help="generator width as NAME=UM, repeatable")
+                        help="generator width as NAME=UM or count as NAME=N, repeatable")
+    parser.add_argument("--name", default=None,
+                        help="GDS cell and file name, default the cell's; gds only")
     args = parser.parse_args(argv)
 
     try:
         if args.view == "gds":
             bad = [p for p in args.param if "=" not in p]
             if bad:
-                raise LayoutError(f"--param {bad[0]!r} is not NAME=UM")
+                raise LayoutError(f"--param {bad[0]!r} is not NAME=UM or NAME=N")
             params = dict(p.split("=", 1) for p in args.param)
-            path = build_gds(args.cell, args.out or "build/gds", args.source, params, args.kit)
+            path = build_gds(args.cell, args.out or "build/gds", args.source, params, args.kit,
+                             args.name)
+        elif args.name:
+            raise LayoutError("--name is for the gds view; the LEF of a study cell comes from build_lef")
         else:
             out = args.out or "build/lef"
             path = build_lef(args.cell, Path("build/gds") / f"{args.cell}.gds",
