@@ -4,28 +4,37 @@
 # Two-stage select buffer layout, S_N and S
 # ---------------------------------------------------------------------------
 
-Whittle::Cells.define("wt_selbuf_4", inv_wn: 740, inv_wp: 1120) do |layout, cell, size|
+Whittle::Cells.define("wt_selbuf_4", inv_wn: 740, inv_wp: 1120,
+                      fingers: Whittle::Cells.count(4, 1..32)) do |layout, cell, size|
   w       = Whittle::Wiring
+  pitch   = Whittle::Devices::PITCH
   half    = Whittle::Devices::GATE_W / 2
   pad     = w::POLY_PAD / 2
   contact = w::CONT / 2
   wn      = size[:inv_wn]
   wp      = size[:inv_wp]
+  fingers = size[:fingers]
+  odd     = fingers.odd?
 
   # -------------------------------------------------------------------------
   # Floor plan, nm
   # -------------------------------------------------------------------------
 
-  fingers  = 4
-  width    = 4800
-  edge     = 150          # Activ and GatPoly clear of the cell side
-  pin_edge = 160          # A pad clear of the cell side
-  poly_gap = 180          # Gat.b
-  m1_gap   = 180          # M1.b
+  edge      = 150         # Activ and GatPoly clear of the cell side
+  pin_edge  = 160         # A pad clear of the cell side
+  poly_gap  = 180         # Gat.b
+  m1_gap    = 180         # M1.b
+  least_bar = 440         # S bar at least as wide as the A pad
 
-  # The second inverter shares the first one's last source column
-  x_first  = 200
-  x_second = x_first + fingers * Whittle::Devices::PITCH
+  # The second inverter shares the first one's last source column. An odd
+  # inverter has a source at one end and a drain at the other, so the
+  # first one is drawn drain first, one pitch further right, and A keeps
+  # its contact and pad left of the first drain column.
+  x_first  = 200 + (odd ? pitch : 0)
+  x_second = x_first + fingers * pitch
+  span     = (fingers - 1) * pitch + 2 * Whittle::Devices::GATE_X + Whittle::Devices::GATE_W
+  site     = Whittle::Row::SITE
+  width    = (x_second + span + edge + site - 1) / site * site
 
   yn0      = 480
   yn1      = yn0 + wn
@@ -58,9 +67,11 @@ Whittle::Cells.define("wt_selbuf_4", inv_wn: 740, inv_wp: 1120) do |layout, cell
   Whittle::Devices.place(layout, cell, "pmos", x_first,  yp0, wp, fingers)
   Whittle::Devices.place(layout, cell, "pmos", x_second, yp0, wp, fingers)
 
-  sources = first[:columns].values_at(0, 2, 4) + second[:columns].values_at(2, 4)
-  s_n     = first[:columns].values_at(1, 3)
-  s       = second[:columns].values_at(1, 3)
+  # Sources are counted from the shared column
+  sources = first[:columns].select.with_index { |_, i| (fingers - i).even? } +
+            second[:columns].select.with_index { |_, i| i.even? && i > 0 }
+  s_n     = first[:columns].select.with_index { |_, i| (fingers - i).odd? }
+  s       = second[:columns].select.with_index { |_, i| i.odd? }
 
   # -------------------------------------------------------------------------
   # Diffusion contacts and straps
@@ -95,9 +106,10 @@ Whittle::Cells.define("wt_selbuf_4", inv_wn: 740, inv_wp: 1120) do |layout, cell
     w.poly(layout, cell, g - half, yn1, g + half, yp0)
   end
 
-  # One poly band across each inverter's gates. A takes its contact at the
-  # first source column, S_N right of the first inverter's last gate.
-  x_a      = sources.first
+  # One poly band across each inverter's gates. A takes its contact one
+  # pitch left of the first drain column, S_N right of the first
+  # inverter's last gate.
+  x_a      = s_n.first - pitch
   a_end    = first[:gates].last + half
   sn_start = a_end + poly_gap
   x_sn     = sn_start + pad
@@ -113,7 +125,8 @@ Whittle::Cells.define("wt_selbuf_4", inv_wn: 740, inv_wp: 1120) do |layout, cell
 
   a_pad  = w.metal1(layout, cell, pin_edge, bar_bottom, drains[s_n.first].left - m1_gap, bar_top)
   sn_bar = w.metal1(layout, cell, drains[s_n.first].left, bar_bottom, x_sn + contact, bar_top)
-  s_bar  = w.metal1(layout, cell, drains[s.first].left, bar_bottom, drains[s.last].right, bar_top)
+  s_end  = [drains[s.last].right, drains[s.first].left + least_bar].max
+  s_bar  = w.metal1(layout, cell, drains[s.first].left, bar_bottom, s_end, bar_top)
 
   Whittle::Pins.draw(layout, cell, "A", a_pad)
   Whittle::Pins.draw(layout, cell, "S_N", sn_bar, *drains.values_at(*s_n))
