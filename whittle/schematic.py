@@ -9,7 +9,7 @@ import re
 import string
 import sys
 from collections import Counter
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 LENGTH = 130                           # nm
@@ -39,10 +39,11 @@ class Device:
     width:  float                      # nm
     length: float = LENGTH             # nm
     m:      int = 1
+    ng:     int = 1
 
     def line(self):
         return (f"{self.name} {self.drain} {self.gate} {self.source} {self.body} {self.model} "
-                f"m={self.m} w={spice_length(self.width)} l={spice_length(self.length)} ng=1")
+                f"m={self.m} w={spice_length(self.width)} l={spice_length(self.length)} ng={self.ng}")
 
 
 def spice_length(nm):
@@ -79,8 +80,11 @@ def read_devices(text):
         multiplier = values.get("m", "1")
         if not multiplier.isdigit() or int(multiplier) < 1:
             raise SchematicError(f"line {number} has m={multiplier}")
+        count = values.get("ng", "1")
+        if not count.isdigit() or int(count) < 1:
+            raise SchematicError(f"line {number} has ng={count}")
         devices.append(Device(*nodes, width=nanometres(values["w"]),
-                              length=nanometres(values["l"]), m=int(multiplier)))
+                              length=nanometres(values["l"]), m=int(multiplier), ng=int(count)))
     return devices
 
 
@@ -111,7 +115,7 @@ def tg_mux(widths):
     devices = []
     for data, nmos_gate, pmos_gate in (("A0", "S_N", "S"), ("A1", "S", "S_N")):
         for kind, gate, parameter in (("nmos", nmos_gate, "tg_wn"), ("pmos", pmos_gate, "tg_wp")):
-            devices += [(kind, "Y", gate, data, width) for width in fingers(widths[parameter], kind)]
+            devices += [(kind, "Y", gate, data, width, 1) for width in fingers(widths[parameter], kind)]
     return devices
 
 
@@ -127,9 +131,18 @@ def tri_mux(widths):
         for index, (data, select) in enumerate(zip(("A0", "A1"), selects)):
             for letter, width in zip(string.ascii_lowercase, stacks):
                 middle = f"{prefix}{index}{letter}"
-                devices += [(kind, "Y", data, middle, width),
-                            (kind, middle, select, BODY[kind], width)]
+                devices += [(kind, "Y", data, middle, width, 1),
+                            (kind, middle, select, BODY[kind], width, 1)]
     return devices
+
+
+# Each inverter is one device line of ng fingers, as the committed CDL
+# writes it, so that w is the fingers' total
+def select_buffer(sizes):
+    count = sizes["fingers"]
+    return [(kind, output, gate, BODY[kind], sizes[parameter] * count, count)
+            for output, gate in (("S_N", "A"), ("S", "S_N"))
+            for kind, parameter in (("nmos", "inv_wn"), ("pmos", "inv_wp"))]
 
 
 # ---------------------------------------------------------------------------
@@ -143,6 +156,7 @@ class Plan:
     pininfo:  str
     defaults: dict                     # um
     devices:  object
+    counts:   dict = field(default_factory=dict)   # default, least, most
 
 
 MUX_PORTS = "Y A0 A1 S S_N VDD VSS"
@@ -153,20 +167,32 @@ PLANS = {
                         MUX_PORTS, MUX_PININFO, {"tg_wn": 0.74, "tg_wp": 1.12}, tg_mux),
     "wt_tmux2i_1": Plan("Tri-state-inverter 2:1 mux, Y = !(S ? A1 : A0)",
                         MUX_PORTS, MUX_PININFO, {"tri_wn": 1.48, "tri_wp": 2.24}, tri_mux),
+    "wt_selbuf_4": Plan("Select buffer, S_N = !A from the first inverter, S = A from the second",
+                        "S S_N A VDD VSS", "A:I S:O S_N:O VDD:B VSS:B",
+                        {"inv_wn": 0.74, "inv_wp": 1.12}, select_buffer,
+                        {"fingers": (4, 1, 32)}),
 }
 
+CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+WHOLE = re.compile(r"[0-9]+")
 
-def widths_nm(cell, given):
-    """The plan's widths in nm, the given ones in um over the defaults."""
+
+def sizes_of(cell, given):
+    """The plan's widths in nm and counts, the given ones over the defaults.
+
+    Widths are given in um, counts as whole numbers.
+    """
     plan = PLANS.get(cell)
     if plan is None:
         raise SchematicError(f"no schematic plan for cell {cell}")
-    unknown = sorted(set(given) - set(plan.defaults))
+    unknown = sorted(set(given) - set(plan.defaults) - set(plan.counts))
     if unknown:
-        raise SchematicError(f"{cell} has no width {', '.join(unknown)}")
+        kinds = "width or count" if plan.counts else "width"
+        raise SchematicError(f"{cell} has no {kinds} {', '.join(unknown)}")
 
     sizes = {}
-    for name, value in {**plan.defaults, **given}.items():
+    for name, default in plan.defaults.items():
+        value = given.get(name, default)
         try:
             um = float(value)
         except (TypeError, ValueError):
@@ -175,35 +201,51 @@ def widths_nm(cell, given):
         if nm <= 0:
             raise SchematicError(f"{name}={value!r} is not a positive width")
         sizes[name] = nm
+
+    for name, (default, least, most) in plan.counts.items():
+        value = given.get(name, default)
+        whole = (isinstance(value, int) and not isinstance(value, bool)
+                 or isinstance(value, str) and WHOLE.fullmatch(value) is not None)
+        if not whole or not least <= int(value) <= most:
+            raise SchematicError(f"{name}={value!r} is not a count from {least} to {most}")
+        sizes[name] = int(value)
     return sizes
 
 
-def cdl(cell, widths=None):
-    """The cell's CDL at the given widths, in um by parameter name."""
-    sizes = widths_nm(cell, widths or {})
+def cdl(cell, widths=None, name=None):
+    """The cell's CDL at the given widths and counts, by parameter name.
+
+    With a name, the subcircuit takes that name in place of the cell's.
+    """
+    sizes = sizes_of(cell, widths or {})
     plan = PLANS[cell]
+    subckt = cell if name is None else name
+    if CELL_NAME.fullmatch(subckt) is None:
+        raise SchematicError(f"{subckt!r} is not a cell name")
 
     counts, lines = {"nmos": 0, "pmos": 0}, []
-    for kind, drain, gate, source, width in plan.devices(sizes):
-        name = f"M{kind[0].upper()}{counts[kind]}"
+    for kind, drain, gate, source, width, ng in plan.devices(sizes):
+        device = f"M{kind[0].upper()}{counts[kind]}"
         counts[kind] += 1
-        lines.append(Device(name, drain, gate, source, BODY[kind], MODELS[kind], width).line())
+        lines.append(Device(device, drain, gate, source, BODY[kind], MODELS[kind], width, ng=ng).line())
 
     rule = "*" * 72
-    stated = ", ".join(f"{name} {nm / 1000:g} um" for name, nm in sizes.items())
+    stated = ", ".join(f"{key} {value}" if key in plan.counts else f"{key} {value / 1000:g} um"
+                       for key, value in sizes.items())
+    origin = [] if subckt == cell else [f"* Drawn from the plan of {cell}"]
     return "\n".join([
         "* Generated by whittle.schematic",
-        rule, f"* {cell}", f"* {plan.title}", f"* {stated}", rule, "",
-        f".SUBCKT {cell} {plan.ports}",
+        rule, f"* {subckt}", f"* {plan.title}", *origin, f"* {stated}", rule, "",
+        f".SUBCKT {subckt} {plan.ports}",
         f"*.PININFO {plan.pininfo}",
         *lines,
         ".ENDS",
     ]) + "\n"
 
 
-def write(cell, path, widths=None):
+def write(cell, path, widths=None, name=None):
     path = Path(path)
-    text = cdl(cell, widths)
+    text = cdl(cell, widths, name)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
@@ -217,16 +259,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m whittle.schematic")
     parser.add_argument("cell")
     parser.add_argument("--param", action="append", default=[],
-                        help="device width as NAME=UM, repeatable")
-    parser.add_argument("--out", required=True, help="folder that takes CELL/CELL.cdl")
+                        help="device width as NAME=UM or count as NAME=N, repeatable")
+    parser.add_argument("--name", default=None, help="subcircuit name, default the cell's")
+    parser.add_argument("--out", required=True, help="folder that takes NAME/NAME.cdl")
     args = parser.parse_args(argv)
 
     try:
         bad = [p for p in args.param if "=" not in p]
         if bad:
-            raise SchematicError(f"--param {bad[0]!r} is not NAME=UM")
+            raise SchematicError(f"--param {bad[0]!r} is not NAME=UM or NAME=N")
         widths = dict(p.split("=", 1) for p in args.param)
-        path = write(args.cell, Path(args.out) / args.cell / f"{args.cell}.cdl", widths)
+        name = args.name or args.cell
+        path = write(args.cell, Path(args.out) / name / f"{name}.cdl", widths, args.name)
     except SchematicError as error:
         print(f"schematic: error: {error}", file=sys.stderr)
         return 1
