@@ -74,8 +74,12 @@ under the key given.
      - high
      - DONT_BUFFER_PORTS = 1, repair and resizing off, and the routed instance
        list compared with the plan before extraction.
-     - A test in which a candidate whose routed instances differ from its plan
-       stops before extraction. Not built yet, ``whittle-tree:review:R5``.
+     - tests/test_route.py holds the instance check to a routed 8:1
+       netlist, which passes, and to copies with a buffer on an internal net,
+       a resized select buffer and a missing stage, which fail, and to a
+       missing and a garbled netlist, which fail.
+       tests/test_study.py routes the 8:1 candidate in CI and stops it on a
+       copy of its routed netlist with a buffer inserted (README 7.6).
    * - R6
      - The routed block would leave row cells out, and signoff's routed check
        fails an unused cell.

@@ -25,8 +25,10 @@ source    = defined?($source) ? $source.to_s : "cells"
 kit       = defined?($kit) ? $kit.to_s : "ihp-sg13g2"
 fail_build("no cell given (-rd cell=NAME)") if generator.empty?
 
-# A study cell must not take the place of a library cell in the GDS folder
 fail_build("cell name '#{name}' is not a GDS cell name") unless name =~ /\A[A-Za-z_][A-Za-z0-9_]*\z/
+
+# A cell drawn under another name must not replace a library cell's GDS,
+# so this check comes before the old GDS is removed
 if name != generator && File.exist?(File.join(source, name, "#{name}.rb"))
   fail_build("cell name #{name} is a library cell of its own; draw #{generator} under another name")
 end

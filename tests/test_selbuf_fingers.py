@@ -123,6 +123,11 @@ def test_candidate_passes_drc_lvs_and_extract(candidate):
     assert not problems, "\n".join(problems)
 
 
+# Pin access at 32 fingers took over half an hour on two cores with the
+# GatPoly obstructions of the library's LEF, so pytest runs it at 3 fingers
+# and the study's 64:1 routes run it at 8, 16 and 32 (README 7.6)
+@pytest.mark.parametrize("candidate", [case for case in CASES if case[0] <= 8], indirect=True,
+                         ids=[name for fingers, name in CASES if fingers <= 8])
 def test_candidate_pins_have_access(candidate):
     name = candidate["name"]
     report = pinaccess.check([name], [candidate["lef"]], candidate["folder"] / "pinaccess")
@@ -149,16 +154,16 @@ def test_default_lef_equals_the_committed_lef():
 # Counts that must fail
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("count", ["0", "33", "2.5", "many"])
+@pytest.mark.parametrize("count", ["0", "129", "2.5", "many"])
 def test_bad_count_stops_the_build(count, tmp_path):
-    with pytest.raises(LayoutError, match=f"fingers={count}' is not a count from 1 to 32"):
+    with pytest.raises(LayoutError, match=f"fingers={count}' is not a count from 1 to 128"):
         layout.build_gds(CELL, tmp_path, params={"fingers": count}, name="wts_selbuf_bad")
     assert not list(tmp_path.iterdir())
 
 
-@pytest.mark.parametrize("count", [0, 33, 2.5, "2.5", "many", None, True])
+@pytest.mark.parametrize("count", [0, 129, 2.5, "2.5", "many", None, True])
 def test_bad_count_stops_the_schematic(count):
-    with pytest.raises(SchematicError, match="fingers=.* is not a count from 1 to 32"):
+    with pytest.raises(SchematicError, match="fingers=.* is not a count from 1 to 128"):
         schematic.cdl(CELL, {"fingers": count})
 
 
@@ -211,6 +216,9 @@ def test_command_draws_under_another_name(tmp_path):
     ("wts selbuf",  "cell name 'wts selbuf' is not a GDS cell name"),
 ])
 def test_build_refuses_a_bad_name(name, message, tmp_path):
+    library = tmp_path / "wt_tgmux2_1.gds"
+    library.write_text("drawn by the library build")
     with pytest.raises(LayoutError, match=message):
         layout.build_gds(CELL, tmp_path, name=name)
-    assert not list(tmp_path.iterdir())
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["wt_tgmux2_1.gds"]
+    assert library.read_text() == "drawn by the library build"

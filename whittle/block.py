@@ -96,8 +96,10 @@ def instances(verilog=VERILOG, liberty=LIBERTY, top=TOP):
 # Library instances after routing
 # ---------------------------------------------------------------------------
 
-def netlist(verilog, liberties, top=TOP):
-    """Library instances with the net names on each pin, and each net's pin count."""
+def netlist(verilog, liberties, top=TOP, every=False):
+    """Library instances with the net names on each pin, and each net's pin count.
+
+    With every, instances of all masters are kept, not only the library's."""
     module = yosys_json(verilog, liberties, top, "proc; write_json {report}")
     try:
         names = {}
@@ -115,7 +117,7 @@ def netlist(verilog, liberties, top=TOP):
             for bits in cell["connections"].values():
                 for bit in bits:
                     pins[bit] = pins.get(bit, 0) + 1
-            if cell["type"].startswith(PREFIX):
+            if every or cell["type"].startswith(PREFIX):
                 held[name.lstrip("\\")] = (cell["type"], {
                     pin: bits for pin, bits in cell["connections"].items()})
     except (KeyError, TypeError, AttributeError) as error:

@@ -170,7 +170,7 @@ PLANS = {
     "wt_selbuf_4": Plan("Select buffer, S_N = !A from the first inverter, S = A from the second",
                         "S S_N A VDD VSS", "A:I S:O S_N:O VDD:B VSS:B",
                         {"inv_wn": 0.74, "inv_wp": 1.12}, select_buffer,
-                        {"fingers": (4, 1, 32)}),
+                        {"fingers": (4, 1, 128)}),
 }
 
 CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")

@@ -5,7 +5,7 @@
 # ---------------------------------------------------------------------------
 
 Whittle::Cells.define("wt_selbuf_4", inv_wn: 740, inv_wp: 1120,
-                      fingers: Whittle::Cells.count(4, 1..32)) do |layout, cell, size|
+                      fingers: Whittle::Cells.count(4, 1..128)) do |layout, cell, size|
   w       = Whittle::Wiring
   pitch   = Whittle::Devices::PITCH
   half    = Whittle::Devices::GATE_W / 2

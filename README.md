@@ -102,25 +102,33 @@ signoff/whittle.limits.toml is a locked copy and is never edited here. It is ref
 
 Each cell is drawn by a KLayout Ruby source, cells/CELL/CELL.rb, which places the kit's sg13_lv_nmos and sg13_lv_pmos PCells and draws the wiring. The shared Ruby in layout/ holds the row template (row.rb), device placement (devices.rb), wiring helpers (wiring.rb), pins and their check (pins.rb), the tri-state pair that wt_tmux2i_1 and wt_tgseg8i_1 share (stages.rb), the generator registry (cell.rb) and the build entry (build.rb). The row template follows sg13g2_stdcell, so the cells abut kit cells in any order and flip.
 
-The generators take device widths with the library's values as defaults, because the study draws its candidate stage cells from the same code. The command below draws wt_tgmux2_1 at twice the standard width into a folder of its own, and `python3 -m whittle.schematic` writes the matching schematic.
+The generators take device widths with the library's values as defaults, because the study draws its candidate stage cells from the same code. A generator may also take a count, which it declares as such in cells/CELL/CELL.rb, and the build then reads that parameter as a whole number rather than a width in um. The command below draws wt_tgmux2_1 at twice the standard width into a folder of its own, and `python3 -m whittle.schematic` writes the matching schematic.
 
 ```
 python3 -m whittle.layout gds wt_tgmux2_1 --param tg_wn=1.48 --param tg_wp=2.24 --out build/study/gds
 ```
 
-The parameters and the widths each generator draws are listed below.
+The study names its candidate cells itself and never uses a library cell's name. `--name` draws a generator's cell under such a name, so that the GDS cell and its file take the new name while the generator stays cells/CELL/CELL.rb. The schematic writer takes the same option. The commands below draw and describe the select buffer at 32 fingers as wts_selbuf_f32.
 
-| cell | parameter | default (um) | drawn |
+```
+python3 -m whittle.layout gds wt_selbuf_4 --param fingers=32 --name wts_selbuf_f32 --out build/study/gds
+python3 -m whittle.schematic wt_selbuf_4 --param fingers=32 --name wts_selbuf_f32 --out build/study/cells
+```
+
+From Python the same is `layout.build_gds(cell, out, source, params, kit, name=NAME)` and `schematic.write(cell, path, widths, name=NAME)`. The parameters and the widths each generator draws are listed below.
+
+| cell | parameter | default | drawn |
 |---|---|---|---|
-| wt_tgmux2_1 | tg_wn, tg_wp | 0.74, 1.12 | one finger up to the standard width, two parallel fingers up to twice it |
-| wt_tmux2i_1 | tri_wn, tri_wp | 1.48, 2.24 | each stacked device as two parallel stacks, fingers of 0.70 to 0.74 um NMOS and 0.90 to 1.12 um PMOS |
-| wt_tgseg8i_1 | tg_wn, tg_wp | 0.74, 1.12 | one finger, 0.30 um up to the standard width |
-| wt_tgseg8i_1 | tri_wn, tri_wp | 1.48, 2.24 | as wt_tmux2i_1 |
-| wt_selbuf_4 | inv_wn, inv_wp | 0.74, 1.12 | four fingers each |
+| wt_tgmux2_1 | tg_wn, tg_wp | 0.74, 1.12 um | one finger up to the standard width, two parallel fingers up to twice it |
+| wt_tmux2i_1 | tri_wn, tri_wp | 1.48, 2.24 um | each stacked device as two parallel stacks, fingers of 0.70 to 0.74 um NMOS and 0.90 to 1.12 um PMOS |
+| wt_tgseg8i_1 | tg_wn, tg_wp | 0.74, 1.12 um | one finger, 0.30 um up to the standard width |
+| wt_tgseg8i_1 | tri_wn, tri_wp | 1.48, 2.24 um | as wt_tmux2i_1 |
+| wt_selbuf_4 | inv_wn, inv_wp | 0.74, 1.12 um | width of each finger |
+| wt_selbuf_4 | fingers | 4 | fingers of each inverter, a count from 1 to 128 |
 
 The standard width is that of sg13g2_inv_1, 0.74 um NMOS and 1.12 um PMOS. tests/test_twice_width.py draws wt_tgmux2_1 and wt_tmux2i_1 at twice it. wt_tmux2i_1 draws its stacked devices at twice the standard width by default, so a third case draws it at four times. That case needs four stacks a device, which the tri-state pair does not draw yet, and it is a listed miss (signoff/pending, whittle-tree:layout:folded-tri).
 
-The build stops with an error and leaves no GDS when PDK_ROOT or the kit is missing, when the SG13_dev PCell library is not loaded, when a PCell draws an empty cell, when a generator is asked for a cell or a parameter it does not know, or when a pin breaks a rule of section 4.1.
+The build stops with an error and leaves no GDS when PDK_ROOT or the kit is missing, when the SG13_dev PCell library is not loaded, when a PCell draws an empty cell, when a generator is asked for a cell or a parameter it does not know, when a width is not a number in um or a count not a whole number in its range, when the name asked for is no GDS cell name or is that of another library cell, or when a pin breaks a rule of section 4.1. An error on a parameter names it.
 
 LEF abstracts are written by Magic from the GDS through layout/lef.tcl, with the pin directions taken from the schematic's `*.PININFO` line, and committed in cells/CELL/. Magic writes each labelled box as a PORT of its own, and lef.tcl joins the boxes of a pin into one PORT, as the kit's LEF has them. After a layout change `make views` copies the rebuilt LEF over the committed one, and signoff's rebuilt check holds the two equal.
 
@@ -163,6 +171,24 @@ The pads of the cells are drawn as below, in um. Each pad is at least 0.18 um fr
 | wt_selbuf_4 | A | 0.16 to 0.60 by 1.38 to 2.02 | |
 | wt_selbuf_4 | S_N | 0.78 to 2.61 by 1.38 to 2.02 | x 0.78 to 0.94 and 1.80 to 1.96 |
 | wt_selbuf_4 | S | 2.82 to 4.00 by 1.38 to 2.02 | x 2.82 to 2.98 and 3.84 to 4.00 |
+
+### 4.2 Select buffer at other finger counts
+
+wt_selbuf_4 draws both inverters on one diffusion, and the second inverter shares the first one's last source column. Each finger is drawn at inv_wn and inv_wp, so the standard width gives a stage of `fingers` times sg13g2_inv_1. At an even count each inverter starts and ends on a source column. At an odd count an inverter starts on a source and ends on a drain, so the first inverter is drawn drain first, one 0.51 um gate pitch further right, and ends on the shared source column as before. A keeps its contact and pad left of the first drain column in both plans. The S bar is drawn at least 0.44 um wide, as wide as the A pad, because at one and two fingers S has a single drain column. The cell takes the fewest sites that keep its last Activ 0.15 um from the cell's side. The widths at the counts the study uses are listed below.
+
+| fingers | width (um) | sites |
+|---|---|---|
+| 1 | 2.40 | 5 |
+| 2 | 2.88 | 6 |
+| 3 | 4.32 | 9 |
+| 4 | 4.80 | 10 |
+| 8 | 9.12 | 19 |
+| 16 | 17.28 | 36 |
+| 32 | 33.60 | 70 |
+| 64 | 66.24 | 138 |
+| 128 | 131.52 | 274 |
+
+At the default of 4 fingers the generator draws the library cell, whose pads section 4.1 gives. Every count from 1 to 32 passes the build's pin check, and counts 1 to 8, 12, 16, 24, 31 and 32 passed signoff's drc and lvs. The count reaches 128, because a 256:1 study tree drives its level 1 through a 128-finger buffer, and counts 64 and 128 passed signoff's drc, lvs and `signoff extract` once, outside CI, on 2026-12-21. The output bars are 0.64 um tall at every count, so no Metal1 of S or S_N reaches the 1.4 um of section 4.1 in both directions.
 
 ## 5. Liberty and Verilog
 
@@ -453,6 +479,90 @@ The command exits 0 when every check holds and 1 when one fails, naming the firs
 
 The settle time is held to a hand calculation. The longest library path after a clock edge runs from wt_selbuf_4 A to S through wt_tgseg8i_1 S0 to Y and segment8 A0 to Y. Its specify delays sum to at most 566 ps, and the test allows 450 to 567 ps. The block's source block/mux64/mux64.v passes through the same testbench with the same settle time. The simulation holds no kit cell delay, so it is no timing check, and the glitches of a few picoseconds while S and S_N switch are not looked at.
 
+### 7.6 Study trees, plan and route
+
+Study steps 1 and 2 of the architecture (section 8) draw a candidate tree from the library's own generators and route it through OpenROAD-flow-scripts. A candidate is the tree size n, the group length k or the pure TG tree, the TG width as a multiple of the standard width, and the select-driver factor. The command below plans, draws and routes the candidates it is given, each in its own folder under build/study/.
+
+```
+python3 -m whittle.study route --n 6 --k 1 3 6 --pure-tg --workers 4
+```
+
+Each option may take several values, and every combination is a candidate. The options are listed below.
+
+| option | default | values |
+|---|---|---|
+| --n | | 1 to 8 |
+| --k | | 1 to n, and --pure-tg adds the tree of TG levels only |
+| --tg-width | 1 | 0.5 to 2 times the standard width |
+| --driver | 1 | a whole factor, with at most 128 fingers on the level-1 buffer |
+| --workers | 1 | candidates routed at once, one flow each |
+| --cores | all the process may use | shared evenly among the workers, each flow's NUM_CORES |
+| --study | build/study | folder of the candidate folders |
+
+`python3 -m whittle.plan` prints the plan of one candidate without drawing it. A bad candidate stops the command before anything is written, with an error that names the field (n, k, tg_width or driver), and the command exits 2.
+
+#### Plan
+
+whittle/plan.py turns a candidate into a plan. Level i is counted from the data side and holds 2^(n-i) stage instances. The levels fall into groups of k, counted from the output, each k-1 TG levels closed by one TRI level, and where k does not divide n the short group is the one at the data side. The pure TG tree has TG levels only. Select level i is driven by one select buffer of max{2^(n-i),1} times the driver factor fingers, each finger of the standard width.
+
+The plan names the stage cells by their widths, and never by a library cell's name, which it checks against signoff/whittle.toml. The instance names, nets and ports are those below.
+
+| item | name |
+|---|---|
+| TG 2:1 cell | wts_tgmux2_nWN_pWP, widths in nm, from the generator of wt_tgmux2_1 |
+| TRI 2:1 cell | wts_tmux2i_n1480_p2240, from the generator of wt_tmux2i_1 at the library's widths |
+| select buffer cell | wts_selbuf_fF, F fingers a stage, from the generator of wt_selbuf_4 |
+| stage instance | muxI_J, mux J of level I |
+| select buffer instance | selbufI, driving level I |
+| data input ports | d0 to d(2^n - 1) |
+| select input ports | sin1 to sinN, the inputs of the select buffers |
+| select nets | sI and sI_n |
+| output port | y |
+| stage output nets | nI_J |
+
+The TRI stage stays at the library's widths, because the tri-state pair generator draws two fingers a device only (signoff/pending, whittle-tree:layout:folded-tri). A TG width is rounded to the 10 nm grid so that it splits into equal fingers, and the cell name gives the drawn widths.
+
+#### Candidate cells
+
+For each candidate cell the study draws the GDS with the library generator under the candidate's name, writes its schematic with whittle/schematic.py and its LEF with layout/lef.tcl, and writes a sign-off configuration under the candidate's folder. `signoff run` with `--only drc,lvs` must pass every item of every cell, and `signoff extract` must write each netlist with the gate widths of its schematic.
+
+The candidate LEF leaves out the GatPoly obstructions that Magic writes, as the kit's LEF does. The router does not use GatPoly, and with them OpenROAD's pin access took 345 s on a 16-finger select buffer on four cores, against 42 s without. The library's own LEF still carries them (signoff/pending, whittle-tree:lef:poly-obstructions).
+
+Each cell then passes the pin access test of section 7.1 on that LEF. A cell whose LEF equals a library cell's, written the same way, apart from its name takes that cell's result, which pytest gives on every CI run. At library widths these are the TG and TRI cells and the 4-finger select buffer.
+
+Each candidate cell also gets a Liberty for placement, folder/stage.lib, written from the plan. It holds each cell's function, pin directions, boundary area and input pin capacitance and no timing, and its first line says so. The capacitance of an input is its gate area times 11.86 fF/um2, the capacitance of the A pin of the kit's sg13g2_inv_1 in its typical Liberty over that cell's gate area. A pin that reaches no gate, such as a TG data pin, carries none. For the 4-finger select buffer this gives 11.5 fF on A, against the 12.1 fF that the characteriser measured on the extracted wt_selbuf_4, and tests/test_route.py holds the two within 15%.
+
+#### Route
+
+The study writes a structural Verilog netlist of the plan, an SDC with no clock and a config.mk into folder/route/, which is the flow's WORK_HOME. The config sets the items below.
+
+| variable | value |
+|---|---|
+| PLATFORM | ihp-sg13g2 |
+| ADDITIONAL_LEFS, ADDITIONAL_GDS | the candidate cells' LEF and GDS |
+| ADDITIONAL_TYP_LIBS, _SLOW_LIBS, _FAST_LIBS | folder/stage.lib |
+| DONT_USE_CELLS | the candidate cells, added to the platform's list |
+| DONT_BUFFER_PORTS | 1 |
+| SKIP_CTS_REPAIR_TIMING, SKIP_INCREMENTAL_REPAIR, SKIP_REPAIR_TIE_FANOUT | 1 |
+| PRE_FLOORPLAN_TCL, POST_PDN_TCL | whittle/route_hold.tcl, do-not-touch on the stage instances and their nets |
+| PRE_PDN_TCL | whittle/route_release.tcl, which lifts it while the power grid connects them |
+| POST_FLOORPLAN_TCL | whittle/route_region.tcl, which keeps the rows of the placement region only |
+| IO_CONSTRAINTS | every port on one stretch of the left die edge beside the region |
+| FILL_CELLS | sg13g2_fill_1, _2, _4 and _8, which hold no devices |
+| DIE_AREA, CORE_AREA | a square die of at least 160 um, with a 20 um margin |
+| NUM_CORES | the worker's share of the cores |
+| OR_SEED | 1 |
+
+The placement region starts at the core's lower left corner. Its area is twice the cells' area, it is at least 20 um and 1.25 times the widest cell wide, and its height is at least one um a port. The die grows past 160 um only when the region needs it. The platform's power grid needs a core of about 100 um, so the rows outside the region are removed after the floor plan, and the placer, which uses rows only, keeps the tree together. The ports lie on the die edge, 20 um left of the region, and the wire to y adds to the Y net what section 10.11 gives for each route.
+
+After the flow, the routed netlist 6_final.v is compared with the plan's netlist before anything else reads it (review finding R5). Every planned instance must be there with its master, every pin on its planned net with the same pin count, and no other instance may be in the netlist. The flow leaves out fill cells only. Any difference stops the candidate with an error that names the instance or net.
+
+#### Folders, reuse and failures
+
+A candidate's folder is named by its layout alone, for example n6_k3_tg1_d1 or n6_puretg_tg1_d1, never by a corner. It holds the cells' GDS, schematics, LEF and Liberty, the sign-off configuration and its reports, the pin access run, the flow's folder and candidate.json, which records the plan, the commit, a digest of the generator sources, a digest of the kit's versions.txt, each cell's checks and the route's figures. A worker locks the folder while it works on it, so a second request for the same candidate waits, and then reuses the routed result when the digests are the same. A folder drawn by other generators or another kit is drawn and routed again.
+
+Workers are processes of a pool on the one machine. The architecture's Dask cluster, which would spread the workers over machines, is not built (signoff/pending, whittle-tree:study:cluster). A failed candidate keeps its logs and its record, with the error, in its folder, and the others go on. The command prints one line for each candidate and exits 1 when any failed, naming them.
+
 ## 8. Repository
 
 The folders are laid out as below.
@@ -462,7 +572,7 @@ The folders are laid out as below.
 | cells/CELL/ | CELL.cdl, CELL.rb, CELL.lef, CELL.v |
 | lib/ | Liberty, one file per corner |
 | layout/ | Ruby row template and helpers, Magic Tcl for LEF |
-| whittle/ | Python package, now the layout and LEF build, the schematic writer, the ngspice session helpers, the characteriser, the Liberty and Verilog writers, the pin access test, the drive and area checks, the routed block's instance check, timing, timing cross-check and netlist simulation, and the 64:1 reference bench |
+| whittle/ | Python package, now the layout and LEF build, the schematic writer, the ngspice session helpers, the characteriser, the Liberty and Verilog writers, the pin access test, the drive and area checks, the routed block's instance check, timing, timing cross-check and netlist simulation, the 64:1 reference bench, and study steps 1 and 2 (plan, route, study and the flow hooks route_*.tcl) |
 | block/mux64/ | OpenROAD-flow-scripts config.mk, Verilog, SDC and do-not-touch hooks of the routed block |
 | signoff/ | whittle.toml, whittle.limits.toml (locked), pending |
 | tests/ | pytest, tests/cases/ for own inputs, tests/faults/ for planted bugs |
@@ -470,7 +580,7 @@ The folders are laid out as below.
 
 ## 9. Tests and faults
 
-`make check` runs pytest on tests/, then the block timing of section 7.3, the timing cross-check of section 7.4 and `signoff run signoff/whittle.toml`. Every stage runs, and any failing fails the check. pytest covers the layout build on good and bad input with the pin rules of section 4.1, the pin directions read from the schematics, the schematic writer against the committed schematics, the views of each cell, the select-pair behaviour of the functional models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1, the drive and area checks of section 6, wt_tgmux2_1 and wt_tmux2i_1 drawn at twice the standard width and passing signoff's drc and lvs and `signoff extract` from a configuration under build/twice/, with wt_tmux2i_1 at four times as a listed miss, and the pin access test of section 7.1 on every library cell and on the cases in tests/cases/pinaccess/. There, case_strap has a pin hemmed in by two straps at minimum spacing and must fail in all 28 placements, and case_pad, the same cell with that pin widened to a pad, must pass. tests/test_block.py, tests/test_timing.py, tests/test_crosscheck.py and tests/test_netsim.py test the checks of the routed block in sections 7.2 to 7.5. tests/test_tree64.py and tests/test_tree64_energy.py test the 64:1 reference bench of section 6.3. tests/test_characterise.py tests the characteriser's functions, arcs, when terms and side-state classes, its pick of the slowest side state with unequal delays in both orders, its slew cover just inside and just past 2% with unequal slews in both orders, its shortfall report, its settling limit just inside and just past 2%, its energy and charge arithmetic, its picks of pin capacitance and select-arc margin with unequal values in both orders, and its failures on missing and garbled netlists, a missing ngspice, an ngspice error, a failed measurement and unparsed output lines, none of which writes a Liberty. A failed run must stop the runs queued after it. A stand-in ngspice gives a two-state mux whose state of greater delay has the greater slew, the smaller slew, or the greater slew on one edge only, and the tables must take the greater slew of each edge in all of them. Kit runs with the kit nokit, a cell the kit lacks and a kit cell without an entry must fail. The tests run a two by two grid on an inverter from netlist to Liberty, in one process and split over three, which must give the same Liberty. They run sg13g2_mux2_1 at the one grid point 0.0186 ns and 1 fF, and its A0 to X transition table must lie within 2% of the greater slew of two plain transients, one for each level of A1, written apart from the characteriser, and its delays within 2% of those of one of the two. They also hold three figures of the committed Liberty to hand calculations, as the table below gives. tests/test_verilog.py tests the Liberty writer and reader, the table lookup at and between grid points and just outside them, and the models.
+`make check` runs pytest on tests/, then the block timing of section 7.3, the timing cross-check of section 7.4 and `signoff run signoff/whittle.toml`. Every stage runs, and any failing fails the check. pytest covers the layout build on good and bad input with the pin rules of section 4.1, the pin directions read from the schematics, the schematic writer against the committed schematics, the views of each cell, the select-pair behaviour of the functional models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1, the drive and area checks of section 6, wt_tgmux2_1 and wt_tmux2i_1 drawn at twice the standard width and passing signoff's drc and lvs and `signoff extract` from a configuration under build/twice/, with wt_tmux2i_1 at four times as a listed miss, wt_selbuf_4 at 32 and 3 fingers drawn as wts_selbuf_f32 and wts_selbuf_f3 and passing the same checks from a configuration under build/fingers/ with the gate widths of their schematics, the 3-finger cell also the pin access test of section 7.1, the default LEF of wt_selbuf_4 rebuilt against the committed one, finger counts of 0, 33, 2.5 and a word refused by the layout build and the schematic writer, the schematic's gate widths at 1, 3 and 32 fingers, and the subcircuit and GDS cell renamed by `name`, the pin access test of section 7.1 on every library cell and on the cases in tests/cases/pinaccess/, and study steps 1 and 2 of section 7.6. There, case_strap has a pin hemmed in by two straps at minimum spacing and must fail in all 28 placements, and case_pad, the same cell with that pin widened to a pad, must pass. tests/test_plan.py holds the plan's groups, select buffer fingers, nets and names, and refuses a candidate just past each limit of n, k, TG width and driver factor, naming the field and writing nothing. tests/test_route.py holds the floor plan, the flow configuration, the fill cells, the placement Liberty with a hand check of one pin capacitance, the reading of violations and of the Y net's capacitance, and the instance check of review finding R5 on the cases in tests/cases/route/. tests/test_study.py reuses a routed record, routes again after a generator change, keeps going past a failed candidate, and routes the 8:1 candidate n3_k2_tg1_d1 from plan to instance check, which must pass with no detailed-route violation and must stop a copy of the routed netlist with a buffer inserted. tests/test_block.py, tests/test_timing.py, tests/test_crosscheck.py and tests/test_netsim.py test the checks of the routed block in sections 7.2 to 7.5. tests/test_tree64.py and tests/test_tree64_energy.py test the 64:1 reference bench of section 6.3. tests/test_characterise.py tests the characteriser's functions, arcs, when terms and side-state classes, its pick of the slowest side state with unequal delays in both orders, its slew cover just inside and just past 2% with unequal slews in both orders, its shortfall report, its settling limit just inside and just past 2%, its energy and charge arithmetic, its picks of pin capacitance and select-arc margin with unequal values in both orders, and its failures on missing and garbled netlists, a missing ngspice, an ngspice error, a failed measurement and unparsed output lines, none of which writes a Liberty. A failed run must stop the runs queued after it. A stand-in ngspice gives a two-state mux whose state of greater delay has the greater slew, the smaller slew, or the greater slew on one edge only, and the tables must take the greater slew of each edge in all of them. Kit runs with the kit nokit, a cell the kit lacks and a kit cell without an entry must fail. The tests run a two by two grid on an inverter from netlist to Liberty, in one process and split over three, which must give the same Liberty. They run sg13g2_mux2_1 at the one grid point 0.0186 ns and 1 fF, and its A0 to X transition table must lie within 2% of the greater slew of two plain transients, one for each level of A1, written apart from the characteriser, and its delays within 2% of those of one of the two. They also hold three figures of the committed Liberty to hand calculations, as the table below gives. tests/test_verilog.py tests the Liberty writer and reader, the table lookup at and between grid points and just outside them, and the models.
 
 | figure | hand calculation | allowed |
 |---|---|---|
