@@ -110,7 +110,7 @@ block: $(BLOCK_VIEWS)
 
 # The flow runs in a folder of its own and starts afresh, because it does
 # not notice a changed library view
-$(BLOCK_VIEWS) &: $(wildcard block/mux64/*) $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) lib/whittle_tt_1p20V_25C.lib lib/whittle_ss_1p08V_125C.lib
+$(BLOCK_VIEWS) &: $(wildcard block/mux64/*) whittle/hold.tcl whittle/release.tcl $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) lib/whittle_tt_1p20V_25C.lib lib/whittle_ss_1p08V_125C.lib
 	rm -rf $(BLOCK)/mux64
 	mkdir -p $(BLOCK)/mux64
 	cd $(BLOCK)/mux64 && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \

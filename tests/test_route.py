@@ -87,11 +87,11 @@ def test_config_keeps_the_flow_from_changing_the_netlist(tmp_path):
     assert values["PLATFORM"] == ("=", "ihp-sg13g2")
     assert values["DONT_BUFFER_PORTS"] == ("=", "1")
     assert values["DONT_USE_CELLS"] == ("+=", stage)
-    assert values["WHITTLE_STAGE_CELLS"] == ("=", stage)
+    assert values["WHITTLE_HELD_CELLS"] == ("=", stage)
     assert values["NUM_CORES"] == ("=", "3")
     assert values["DIE_AREA"] == ("=", "0 0 160 160")
-    for hook, script in (("PRE_FLOORPLAN_TCL", "route_hold.tcl"), ("PRE_PDN_TCL", "route_release.tcl"),
-                         ("POST_PDN_TCL", "route_hold.tcl"), ("POST_FLOORPLAN_TCL", "route_region.tcl")):
+    for hook, script in (("PRE_FLOORPLAN_TCL", "hold.tcl"), ("PRE_PDN_TCL", "release.tcl"),
+                         ("POST_PDN_TCL", "hold.tcl"), ("POST_FLOORPLAN_TCL", "route_region.tcl")):
         assert Path(values[hook][1]).name == script and Path(values[hook][1]).is_file()
     for variable in ("ADDITIONAL_TYP_LIBS", "ADDITIONAL_SLOW_LIBS", "ADDITIONAL_FAST_LIBS"):
         assert values[variable] == ("=", str(tmp_path / "stage.lib"))

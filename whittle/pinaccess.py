@@ -309,8 +309,10 @@ def parse_result(text, placements, macros):
 # Run
 # ---------------------------------------------------------------------------
 
-def check(cells, lefs, folder, setup=None):
-    """Run OpenROAD's pin_access on every placement of the cells, in one process."""
+def check(cells, lefs, folder, setup=None, threads=None):
+    """Run OpenROAD's pin_access on every placement of the cells, in one process.
+
+    threads defaults to every core that this process may use."""
     setup = setup or platform_setup()
     if shutil.which("openroad") is None:
         raise PinAccessError("openroad is not on PATH")
@@ -354,7 +356,7 @@ def check(cells, lefs, folder, setup=None):
                    WHITTLE_TRACKS=str(setup.tracks),
                    WHITTLE_DIE=f"{width / 1000:.3f} {rows * site[1] / 1000:.3f}",
                    WHITTLE_LAYERS=f"{bottom}-{top}",
-                   WHITTLE_THREADS=str(len(os.sched_getaffinity(0))),
+                   WHITTLE_THREADS=str(threads or len(os.sched_getaffinity(0))),
                    WHITTLE_RESULT=str(result.resolve()))
     if ALLOCATOR:
         environ["LD_PRELOAD"] = " ".join(filter(None, [ALLOCATOR, environ.get("LD_PRELOAD")]))

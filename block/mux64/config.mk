@@ -45,9 +45,10 @@ export CTS_BUF_DISTANCE = 20
 
 # Library instances and their nets are held from floorplan on, and let go
 # only while the power grid connects their supply pins
-export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/hold.tcl
-export PRE_PDN_TCL       = $(BLOCK_DIR)/release.tcl
-export POST_PDN_TCL      = $(BLOCK_DIR)/hold.tcl
+export WHITTLE_HELD_CELLS = $(CELLS)
+export PRE_FLOORPLAN_TCL  = $(ROOT)/whittle/hold.tcl
+export PRE_PDN_TCL        = $(ROOT)/whittle/release.tcl
+export POST_PDN_TCL       = $(ROOT)/whittle/hold.tcl
 
 # ---------------------------------------------------------------------------
 # Fill
