@@ -391,9 +391,10 @@ Synthesis maps the registers to sg13g2_dfrbpq_1, and the flow adds its port buff
 | DONT_USE_CELLS | the four library cells, added to the platform's list | synthesis and repair never pick a library cell |
 | PLACE_DENSITY | 0.40 | pin access takes less time than at the platform's 0.65 (section 10.7) |
 | CTS_BUF_DISTANCE | 20 um | keeps the clock root within the kit's default_max_fanout of 8 |
-| PRE_FLOORPLAN_TCL | block/mux64/hold.tcl | library instances and their signal nets do-not-touch |
-| PRE_PDN_TCL | block/mux64/release.tcl | lifts the hold on the instances while the power grid connects them |
-| POST_PDN_TCL | block/mux64/hold.tcl | sets the hold again |
+| WHITTLE_HELD_CELLS | the four library cells | the masters that the hooks below hold |
+| PRE_FLOORPLAN_TCL | whittle/hold.tcl | library instances and their signal nets do-not-touch |
+| PRE_PDN_TCL | whittle/release.tcl | lifts the hold on the instances while the power grid connects them |
+| POST_PDN_TCL | whittle/hold.tcl | sets the hold again |
 | FILL_CELLS | sg13g2_fill_1, _2, _4 and _8 | the kit's decap cells break rule M1.b |
 | OR_SEED | 1 | the flow's one seed, fixed |
 | DETAILED_ROUTE_ARGS | the flow's own arguments and -no_pin_access | detailed routing takes the access points that global routing wrote to the database, since no cell moves between the two steps |
@@ -496,7 +497,7 @@ Each option may take several values, and every combination is a candidate. The o
 | --tg-width | 1 | 0.5 to 2 times the standard width |
 | --driver | 1 | a whole factor, with at most 128 fingers on the level-1 buffer |
 | --workers | 1 | candidates routed at once, one flow each |
-| --cores | all the process may use | shared evenly among the workers, each flow's NUM_CORES |
+| --cores | all the process may use | shared evenly among the workers, each worker's NUM_CORES and pin access threads |
 | --study | build/study | folder of the candidate folders |
 
 `python3 -m whittle.plan` prints the plan of one candidate without drawing it. A bad candidate stops the command before anything is written, with an error that names the field (n, k, tg_width or driver), and the command exits 2.
@@ -544,8 +545,8 @@ The study writes a structural Verilog netlist of the plan, an SDC with no clock 
 | DONT_USE_CELLS | the candidate cells, added to the platform's list |
 | DONT_BUFFER_PORTS | 1 |
 | SKIP_CTS_REPAIR_TIMING, SKIP_INCREMENTAL_REPAIR, SKIP_REPAIR_TIE_FANOUT | 1 |
-| PRE_FLOORPLAN_TCL, POST_PDN_TCL | whittle/route_hold.tcl, do-not-touch on the stage instances and their nets |
-| PRE_PDN_TCL | whittle/route_release.tcl, which lifts it while the power grid connects them |
+| PRE_FLOORPLAN_TCL, POST_PDN_TCL | whittle/hold.tcl, do-not-touch on the stage instances and their nets, as block/mux64 holds its library cells |
+| PRE_PDN_TCL | whittle/release.tcl, which lifts it while the power grid connects them |
 | POST_FLOORPLAN_TCL | whittle/route_region.tcl, which keeps the rows of the placement region only |
 | IO_CONSTRAINTS | every port on one stretch of the left die edge beside the region |
 | FILL_CELLS | sg13g2_fill_1, _2, _4 and _8, which hold no devices |
@@ -572,8 +573,8 @@ The folders are laid out as below.
 | cells/CELL/ | CELL.cdl, CELL.rb, CELL.lef, CELL.v |
 | lib/ | Liberty, one file per corner |
 | layout/ | Ruby row template and helpers, Magic Tcl for LEF |
-| whittle/ | Python package, now the layout and LEF build, the schematic writer, the ngspice session helpers, the characteriser, the Liberty and Verilog writers, the pin access test, the drive and area checks, the routed block's instance check, timing, timing cross-check and netlist simulation, the 64:1 reference bench, and study steps 1 and 2 (plan, route, study and the flow hooks route_*.tcl) |
-| block/mux64/ | OpenROAD-flow-scripts config.mk, Verilog, SDC and do-not-touch hooks of the routed block |
+| whittle/ | Python package, now the layout and LEF build, the schematic writer, the ngspice session helpers, the characteriser, the Liberty and Verilog writers, the pin access test, the drive and area checks, the routed block's instance check, timing, timing cross-check and netlist simulation, the 64:1 reference bench, study steps 1 and 2 (plan, route, study), and the flow hooks hold.tcl, release.tcl and route_region.tcl |
+| block/mux64/ | OpenROAD-flow-scripts config.mk, Verilog and SDC of the routed block, whose do-not-touch hooks whittle/hold.tcl and release.tcl the study uses too |
 | signoff/ | whittle.toml, whittle.limits.toml (locked), pending |
 | tests/ | pytest, tests/cases/ for own inputs, tests/faults/ for planted bugs |
 | doc/ | design_review.rst, and tree64.rst, the full table of the 64:1 reference bench that `make tree64-full` writes |
@@ -865,3 +866,26 @@ Newton iterations averaged about 4.5 a time point in the tree decks, against 2.8
 
 The count leaves out the select drivers' short-circuit and Miller charge. A factor of 2 moves either ratio outside its range, and a supply left out of the measured one brings its part near zero.
 
+
+### 10.11 Study routes
+
+pytest routes the 8:1 candidate n3_k2_tg1_d1 on every CI run (section 7.6). In the two-core CI run of commit e0d220a on 2026-12-21 (section 10.1) the candidate took 133 s from its first GDS to its record, 57 s to draw and check its cells, of which 5 s was the pin access of the 1- and 2-finger select buffers, and 76 s in the flow. Its 150.6 um2 of cells routed on the 160 um die with no detailed-route violation and no pin access error, and its Y net carried 5.03 fF of wiring.
+
+The four 64:1 candidates at library widths were routed once, outside CI, by the command below on commit e0d220a on 2026-12-21, under `taskset -c 2-7` while the two-core CI run of the same commit held cores 0 and 1. Three workers of two cores each took the first three candidates, and the pure TG tree started when they were done.
+
+```
+python3 -m whittle.study route --n 6 --k 1 3 6 --pure-tg --workers 3 --cores 6
+```
+
+All four routed and passed the instance check with their 69 instances. The figures of their records are given below. The region is 42.24 by 71.82 um for all four, because 71 ports at 1 um each set its height and the 32-finger select buffer, 33.60 um wide, its width. Each die stayed at 160 um. The draw time runs from the first GDS to the flow's start, and the flow time is the flow alone.
+
+| candidate | cells (um2) | violations at the end | pin access errors | Y net wiring (fF) | draw (s) | flow (s) | whole (s) |
+|---|---|---|---|---|---|---|---|
+| n6_k1_tg1_d1 | 1408.0 | 0 | 0 | 6.58 | 1030 | 345 | 1375 |
+| n6_k3_tg1_d1 | 1016.1 | 0 | 0 | 5.84 | 1043 | 415 | 1459 |
+| n6_k6_tg1_d1 | 958.0 | 0 | 0 | 5.35 | 1038 | 326 | 1364 |
+| n6_puretg_tg1_d1 | 950.7 | 0 | 0 | 8.56 | 371 | 412 | 783 |
+
+The command took 2154 s. The pin access test of the 1-, 2-, 8-, 16- and 32-finger select buffers took 974 to 977 s in each of the first three folders, which ran it at the same time with six OpenROAD threads each, and 321 s for the pure TG tree alone. It is therefore most of the draw time, and it is run again in every folder, because only the LEF of a library cell lets a candidate cell reuse a result. The flows took 5.4 to 6.9 minutes each on two cores. These are the figures from which the study's routing budget in architecture section 12 is to be set.
+
+The Y net's wiring, 5.35 to 8.56 fF, includes the wire from the tree to the port on the die edge, about 20 um or more, and it adds 47 to 75% to the bench's load of four standard-width inverters, about 11.5 fF at the kit inverter's input capacitance.
