@@ -597,22 +597,22 @@ signoff plants three faults in a copy of the project. tests/faults/tg_drop_pmos.
 
 ### 10.1 CI stage times
 
-The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run` on clean clones, all on 2026-12-20. Commit adada7b was run held to two cores by `taskset -c 2,3` and then with all eight cores of the machine. For all but the last seven minutes of its two-core run another two-core CI run, which is not used here, ran beside it on cores 0 and 1. Commit 8c5d701, which times the 64:1 bench from its select input and adds tests/test_tree64_select.py, was run held to two cores by `taskset -c 0,1`. For all but its last seven minutes `make tree64-full` ran beside it on cores 2 to 7. The library stage extracts and characterises the cells, the block stage routes block/mux64, and the check stage holds pytest, the block timing, the timing cross-check and signoff, whose spec check runs tree64 and tree64_energy. pytest passed 623 tests on adada7b and 670 on 8c5d701, each with one expected failure, the listed miss of section 4, and every run ended SIGNOFF OPEN with exit 0.
+The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run` on clean clones. Commit adada7b was run with all eight cores of the machine on 2026-12-20. Commit 8c5d701, which times the 64:1 bench from its select input and adds tests/test_tree64_select.py, was run held to two cores by `taskset -c 0,1` on 2026-12-20, and for all but its last seven minutes `make tree64-full` ran beside it on cores 2 to 7. Commit e0d220a, which adds study steps 1 and 2 with the 8:1 route in pytest and wt_selbuf_4 at 32 and 3 fingers, was run held to two cores by `taskset -c 0,1` on 2026-12-21. The study routes of section 10.11 ran beside it on cores 2 to 7 for its first 36 minutes, and a build of block/mux64 and a pytest run of another clone for 8 minutes after that. The library stage extracts and characterises the cells, the block stage routes block/mux64, and the check stage holds pytest, the block timing, the timing cross-check and signoff, whose spec check runs tree64 and tree64_energy. pytest passed 670 tests on 8c5d701 and 786 on e0d220a, each with one expected failure, the listed miss of section 4, and every run ended SIGNOFF OPEN with exit 0.
 
-| stage | two cores, adada7b (s) | two cores, 8c5d701 (s) | eight cores, adada7b (s) | architecture's budget, two cores (s) |
+| stage | two cores, 8c5d701 (s) | two cores, e0d220a (s) | eight cores, adada7b (s) | architecture's budget, two cores (s) |
 |---|---|---|---|---|
-| install (apt, venv, pip) | 19 | 15 | 17 | 240 |
-| library (GDS, LEF, extraction, Liberty and Verilog of four cells) | 439 | 506 | 154 | 840 for 12 cells |
-| block (block/mux64 through OpenROAD-flow-scripts) | 196 | 210 | 124 | 360 |
-| pytest | 386 | 417 | 252 | 360 |
-| block timing | 1 | 2 | 2 | |
-| timing cross-check | 37 | 48 | 39 | |
-| signoff run | 1775 | 1576 | 520 | 1260 |
-| of which the spec check, with tree64 and tree64_energy | 1704 | 1514 | 479 | 780 |
-| check (pytest, timing, cross-check and signoff run) | 2204 | 2047 | 815 | |
-| whole run | 2858 | 2778 | 1110 | 3060 |
+| install (apt, venv, pip) | 15 | 19 | 17 | 240 |
+| library (GDS, LEF, extraction, Liberty and Verilog of four cells) | 506 | 562 | 154 | 840 for 12 cells |
+| block (block/mux64 through OpenROAD-flow-scripts) | 210 | 212 | 124 | 360 |
+| pytest | 417 | 661 | 252 | 360 |
+| block timing | 2 | 2 | 2 | |
+| timing cross-check | 48 | 37 | 39 | |
+| signoff run | 1576 | 1701 | 520 | 1260 |
+| of which the spec check, with tree64 and tree64_energy | 1514 | 1636 | 479 | 780 |
+| check (pytest, timing, cross-check and signoff run) | 2047 | 2406 | 815 | |
+| whole run | 2778 | 3199 | 1110 | 3060 |
 
-On two cores the run of 8c5d701 takes 46.3 minutes, within the 51 of the architecture's budget and the 60 that CI allows. Every later change that adds CI time brings the two-core column up to date with its run, and a run past 60 minutes puts whittle-tree:ci:two-cores back in signoff/pending. tests/test_tree64_select.py took 15.2 s when run alone on one core. The library and block stages of 8c5d701, which ran beside the full bench, took longer than those of adada7b, and its signoff run less time. In that run signoff ran tree64 at both corners in 3.7 minutes and tree64_energy in 21.5 minutes, beside its other checks, among them the arcs check at 862 s. On eight cores, in the run of adada7b, they took 2.2 and 7.9 minutes. The architecture's budget gives the two benches 3 and 10 minutes, and signoff/pending keeps that miss (whittle-tree:review:R1). pytest still lies above its line, and the signoff run too.
+On two cores the run of e0d220a takes 53.3 minutes, within the 60 that CI allows and 2.3 minutes past the 51 of the architecture's budget. Every later change that adds CI time brings the two-core column up to date with its run, and a run past 60 minutes puts whittle-tree:ci:two-cores back in signoff/pending. pytest took 244 s more than on 8c5d701. Of that, the 8:1 study route took 133 s (section 10.11), and tests/test_selbuf_fingers.py took 95 s on four cores when run alone. tests/test_tree64_select.py took 15.2 s when run alone on one core. In the run of 8c5d701 signoff ran tree64 at both corners in 3.7 minutes and tree64_energy in 21.5 minutes, beside its other checks, among them the arcs check at 862 s, and in the run of e0d220a the arcs check took 963 s. On eight cores, in the run of adada7b, the two benches took 2.2 and 7.9 minutes. The architecture's budget gives them 3 and 10 minutes, and signoff/pending keeps that miss (whittle-tree:review:R1). pytest lies above its line, and the signoff run too.
 
 ### 10.2 Cell areas and wiring
 
@@ -733,7 +733,7 @@ The figures below come from the CI run of section 10.1 on commit a9c1a1e, except
 | flow time, two cores, pin access once | 197 s and 245 s |
 | block stage, pin access once, commit adada7b | 196 s on two cores, 124 s on eight |
 
-On two cores pin access took most of the flow's time. Global routing runs it before it routes, 126 s, and detailed routing ran it again, about 140 s, and the flow's recursive make takes about 58 s between the steps. Detailed routing now takes the access points that global routing wrote to the database, through DETAILED_ROUTE_ARGS, and its step fell from 140 s to 13 s. `taskset -c 0,1 make block` took 346 s before that setting and 197 s and 245 s with it, on 2026-12-20 in one clone, with pin access in global routing between 109 s and 142 s. A trial that ran the flow's OpenROAD through a wrapper with jemalloc preloaded took 172 s, with pin access in global routing at 81 s and 84 s, and was not taken, because every user's flow would need the same wrapper. All these runs gave the same routed DEF, netlist and SPEF, and the same GDS by KLayout's comparison. In the CI runs of section 10.1 on commit adada7b the block stage took 196 s on two cores and 124 s on eight. The architecture's budget gives the routed block 6 minutes on two cores and 3 on eight. Spreading the cells at PLACE_DENSITY 0.40 took pin access in global routing from 157 s to 126 s on two cores against the platform's 0.65, in single runs under `taskset -c 0,1` on the same day.
+On two cores pin access took most of the flow's time. Global routing runs it before it routes, 126 s, and detailed routing ran it again, about 140 s, and the flow's recursive make takes about 58 s between the steps. Detailed routing now takes the access points that global routing wrote to the database, through DETAILED_ROUTE_ARGS, and its step fell from 140 s to 13 s. `taskset -c 0,1 make block` took 346 s before that setting and 197 s and 245 s with it, on 2026-12-20 in one clone, with pin access in global routing between 109 s and 142 s. A trial that ran the flow's OpenROAD through a wrapper with jemalloc preloaded took 172 s, with pin access in global routing at 81 s and 84 s, and was not taken, because every user's flow would need the same wrapper. All these runs gave the same routed DEF, netlist and SPEF, and the same GDS by KLayout's comparison. In the CI runs of commit adada7b on 2026-12-20 the block stage took 196 s on two cores and 124 s on eight. The architecture's budget gives the routed block 6 minutes on two cores and 3 on eight. Spreading the cells at PLACE_DENSITY 0.40 took pin access in global routing from 157 s to 126 s on two cores against the platform's 0.65, in single runs under `taskset -c 0,1` on the same day.
 
 The block timing of section 7.3 gave the slacks below in ns. No limit was broken at either corner, and the pass outputs of pass0 and pass1 loaded 9.08 and 8.71 fF at tt against 23.4 fF.
 
