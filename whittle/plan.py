@@ -28,8 +28,8 @@ TRI_WIDTHS = {"tri_wn": 1480, "tri_wp": 2240}
 # The TG generator folds a device into two fingers at most, and the
 # tri-state pair generator draws two fingers of at least 700 and 900 nm, so
 # the TRI stage stays at the library's widths (whittle-tree:layout:folded-tri).
-# A factor of 0.5 is the narrowest TG that the generator draws with its
-# pads clear of the rails.
+# The TG range stops at half the standard width below, the narrowest the
+# study plans, and signoff's drc judges every cell that it draws.
 N_RANGE         = (1, 8)
 TG_WIDTH_RANGE  = (0.5, 2.0)
 FINGER_RANGE    = (1, 128)

@@ -188,7 +188,7 @@ wt_selbuf_4 draws both inverters on one diffusion, and the second inverter share
 | 64 | 66.24 | 138 |
 | 128 | 131.52 | 274 |
 
-At the default of 4 fingers the generator draws the library cell, whose pads section 4.1 gives. Every count from 1 to 32 passes the build's pin check, and counts 1 to 8, 12, 16, 24, 31 and 32 passed signoff's drc and lvs. The count reaches 128, because a 256:1 study tree drives its level 1 through a 128-finger buffer, and counts 64 and 128 passed signoff's drc, lvs and `signoff extract` once, outside CI, on 2026-12-21. The output bars are 0.64 um tall at every count, so no Metal1 of S or S_N reaches the 1.4 um of section 4.1 in both directions.
+At the default of 4 fingers the generator draws the library cell, whose pads section 4.1 gives. Every count from 1 to 32 passes the build's pin check. The count reaches 128, because a 256:1 study tree drives its level 1 through a 128-finger buffer. Counts 1 to 8, 12, 16, 24, 31, 32, 64 and 128 passed signoff's drc and lvs and `signoff extract` with the gate widths of their schematics, each drawn as wts_selbuf_fF in a configuration of its own, once, outside CI, on 2026-12-21. The output bars are 0.64 um tall at every count, so no Metal1 of S or S_N reaches the 1.4 um of section 4.1 in both directions.
 
 ## 5. Liberty and Verilog
 
