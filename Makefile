@@ -10,7 +10,8 @@ VENV      := build/venv
 CELLS     := $(notdir $(wildcard cells/wt_*))
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
-SPICE     := $(CELLS:%=build/extracted/%.spice) build/extracted/sg13g2_inv_1.spice
+DRIVERS   := sg13g2_inv_1 sg13g2_buf_1
+SPICE     := $(CELLS:%=build/extracted/%.spice) $(DRIVERS:%=build/extracted/%.spice)
 LIBERTY   := build/lib/whittle_tt_1p20V_25C.lib build/lib/whittle_ss_1p08V_125C.lib
 KIT_TREE  := build/extracted/sg13g2_mux2_1.spice build/extracted/sg13g2_mux4_1.spice
 VERILOG   := $(CELLS:%=build/verilog/%.v)
@@ -45,10 +46,11 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl layout/lef.tcl
 
 extract: $(SPICE)
 
-# signoff extract writes every netlist it is given in one run, and
-# sg13g2_inv_1 drives the data pins for the select-arc margin
+# signoff extract writes every netlist it is given in one run. sg13g2_inv_1
+# drives the data pins for the select-arc margin, and both kit cells drive
+# wt_tgmux2_1 in tests/test_driven_path.py
 $(SPICE) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
-	signoff extract signoff/whittle.toml $(CELLS) sg13g2_inv_1
+	signoff extract signoff/whittle.toml $(CELLS) $(DRIVERS)
 
 lib: $(LIBERTY)
 

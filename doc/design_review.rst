@@ -129,13 +129,17 @@ the cases, and section 2.2 the runs.
        capacitance includes that load seen through the on TG. Select arcs
        carry a margin measured with sg13g2_inv_1 driving the data pins, and
        the block's STA applies it.
-     - Holds, see section 2.2. The Liberty gives the pass output of
-       wt_tgmux2_1 a max_capacitance of 0.0234 pF, each data pin the
-       capacitance it shows with its gate on, and the cell the select-arc
-       margin with sg13g2_inv_1 driving its data pins. ``python3 -m
-       whittle.timing`` adds the margin to the max delay of S to Y and S_N to
-       Y of each wt_tgmux2_1 in block/mux64 at tt and ss, and
-       ``tests/test_timing.py`` holds the added delay to the Liberty's margin.
+     - Open. The Liberty gives the pass output of wt_tgmux2_1 a
+       max_capacitance of 0.0234 pF, each data pin the capacitance it shows
+       with its gate on, and the cell the select-arc margin with
+       sg13g2_inv_1 driving its data pins. ``python3 -m whittle.timing`` adds
+       the margin to the max delay of S to Y and S_N to Y of each wt_tgmux2_1
+       in block/mux64 at tt and ss, and ``tests/test_timing.py`` holds the
+       added delay to the Liberty's margin. The load bound leaves OpenSTA on
+       the Liberty well below ngspice on paths behind sg13g2_inv_1, and a
+       design other than block/mux64 gets no margin
+       (``tests/test_driven_path.py``, README section 10.6,
+       ``whittle-tree:case:tgmux-driven-path``).
        The select arcs of wt_tgseg8i_1 carry no margin, see
        ``whittle-tree:case:seg8-driver-load``.
    * - 2
@@ -216,7 +220,8 @@ the on TG together.
 The case holds. The review's hand estimate of 0.69 times 3 kohm times
 0.1 pF, 207 ps, lies between the rising and the falling figure, which differ
 because the inverter's PMOS is weaker than its NMOS. The missing time scales
-with the load, so a bound on the pass output's load bounds the error.
+with the load. A bound on the pass output's load bounds it, and at 0.0234 pF
+it still leaves OpenSTA well below ngspice (README section 10.6).
 
 For case 2, A0 is held low and A1 high with 10 fF on Y while S rises. The
 table below gives the time at which Y crosses 50%, counted from S's 50% point.

@@ -239,7 +239,7 @@ The other figures come from the same runs.
 | max_capacitance | 0.3 pF on driven outputs, 0.0234 pF on the pass output of wt_tgmux2_1 |
 | select-arc margin | the greatest increase of a select arc's delay with sg13g2_inv_1 driving the data pins, cells with a pass output only |
 
-A TG data pin's capacitance is therefore taken with its gate on, and takes in the cell's output node and the other gate's diffusion. It does not take in the load beyond the output, because signoff holds every input capacitance within a factor of 1.35 of its own charge over swing with 1 fF on the output. The output of wt_tgmux2_1 carries a max_capacitance of 0.0234 pF, because the tables assume an ideal source behind the TG and the delay that a real driver adds grows with the load (doc/design_review.rst, case 1). For the same reason the characteriser measures a select-arc margin for each cell with a pass output. It runs each select arc again at 0.3294 ns and 0.0234 pF with an extracted sg13g2_inv_1 driving each data pin, and writes the greatest difference from the table as a comment at the head of the cell in the Liberty. The block's timing adds it to the select arcs of those cells (section 7.3).
+A TG data pin's capacitance is therefore taken with its gate on, and takes in the cell's output node and the other gate's diffusion. It does not take in the load beyond the output, because signoff holds every input capacitance within a factor of 1.35 of its own charge over swing with 1 fF on the output. The output of wt_tgmux2_1 carries a max_capacitance of 0.0234 pF, because the tables assume an ideal source behind the TG and the delay that a real driver adds grows with the load (doc/design_review.rst, case 1). The tables hold for that ideal source, the one that signoff's arcs check drives, and are optimistic in a path behind a real gate. With sg13g2_inv_1 driving the data pins and 0.0234 pF on Y, OpenSTA on them lies up to 31% below ngspice (section 10.6), a listed miss in signoff/pending (whittle-tree:case:tgmux-driven-path). For the same reason the characteriser measures a select-arc margin for each cell with a pass output. It runs each select arc again at 0.3294 ns and 0.0234 pF with an extracted sg13g2_inv_1 driving each data pin, and writes the greatest difference from the table as a comment at the head of the cell in the Liberty. The block's timing adds it to the select arcs of those cells (section 7.3).
 
 The command exits 2 and writes no Liberty when a netlist is missing or does not read, when its ports do not fit the cell's entry, when ngspice is missing, reports an error or fails a measurement, when an output line does not parse, or when an output is more than 2% of VDD from its rail at the end of an edge's window. A failed run stops the runs of every other cell.
 
@@ -264,7 +264,7 @@ The command exits 2 and writes nothing when its kit is not under PDK_ROOT or is 
 
 ### 5.4 Build
 
-`make` extracts the four cells and sg13g2_inv_1 with `signoff extract` (`make extract`), characterises them (`make lib`) and writes the Verilog (`make verilog`) into build/. `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones, and signoff's rebuilt check holds each pair equal. CI runs the whole build from source on every run. For use in a flow, the Liberty files are the ones section 7 names. `make kit-lib` (section 5.2) and `make classes` (section 5.1) run outside CI.
+`make` extracts the four cells, sg13g2_inv_1 and sg13g2_buf_1 with `signoff extract` (`make extract`), characterises them (`make lib`) and writes the Verilog (`make verilog`) into build/. `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones, and signoff's rebuilt check holds each pair equal. CI runs the whole build from source on every run. For use in a flow, the Liberty files are the ones section 7 names. `make kit-lib` (section 5.2) and `make classes` (section 5.1) run outside CI.
 
 ## 6. Checks of the project's own
 
@@ -341,6 +341,8 @@ tests/test_tree64_select.py runs the TG tree's delay deck at tt and holds the dr
 
 The ihp-sg13g2 platform of OpenROAD-flow-scripts takes extra cells through the variables below. It reads Liberty only through the three corner variables and does not read ADDITIONAL_LIBS.
 
+A design timed from the shipped Liberty alone gets the tables of section 5.1 and nothing more. Those of wt_tgmux2_1 hold for an ideal source behind its data pins, so OpenSTA puts a path through the cell below its delay in silicon wherever a real gate drives the data pins, by the shares that section 10.6 gives behind sg13g2_inv_1. The select-arc margin of section 5.1 is a comment in the Liberty, which only the block timing of section 7.3 applies.
+
 | variable | holds |
 |---|---|
 | ADDITIONAL_LEFS | cells/CELL/CELL.lef of every cell used |
@@ -409,7 +411,7 @@ signoff/whittle.toml's [routed] entry names build/block/mux64.odb and build/bloc
 
 The flow times the block at the typical corner only, so `make timing` times it at every locked corner with OpenSTA. `python3 -m whittle.timing` runs `sta` once for each corner on build/block/mux64.v, mux64.spef and mux64.sdc with propagated clocks. It reads the kit's stdcell Liberty of the corner under PDK_ROOT, sg13g2_stdcell_typ_1p20V_25C.lib at tt and sg13g2_stdcell_slow_1p08V_125C.lib at ss, and the library's Liberty of the same corner.
 
-The command reads the select-arc margin of section 5.1 from that corner's Liberty and adds it to the max delay of every arc from a select pin to the pass output, on both edges, in every instance of the cell. A select pin is any input PIN whose complement PIN_N is also an input, so in wt_tgmux2_1 these are the arcs from S and S_N to Y. The min delay keeps the table value, because the margin is the greatest delay that a real driver adds and the hold check needs the least. OpenSTA's set_assigned_delay gives one value to all arcs between two pins and has no incremental form, so whittle/timing.tcl reads the computed delay of each arc and writes it back with the margin added. It does so through sta::set_arc_delay, the procedure that set_assigned_delay itself calls, which the OpenSTA manual does not list, and a release without it stops the run. A library cell with an output limited below 0.3 pF and no margin line also stops the run.
+The command reads the select-arc margin of section 5.1 from that corner's Liberty and adds it to the max delay of every arc from a select pin to the pass output, on both edges, in every instance of the cell. A select pin is any input PIN whose complement PIN_N is also an input, so in wt_tgmux2_1 these are the arcs from S and S_N to Y. The min delay keeps the table value, because the margin is the greatest delay that a real driver adds and the hold check needs the least. OpenSTA's set_assigned_delay gives one value to all arcs between two pins and has no incremental form, so whittle/timing.tcl reads the computed delay of each arc and writes it back with the margin added. It does so through sta::set_arc_delay, the procedure that set_assigned_delay itself calls, which the OpenSTA manual does not list, and a release without it stops the run. A library cell with an output limited below 0.3 pF and no margin line also stops the run. The margin covers the select arcs alone, and the data arcs of wt_tgmux2_1 keep their table values.
 
 The command prints the figures below for each corner.
 
@@ -581,7 +583,7 @@ The folders are laid out as below.
 
 ## 9. Tests and faults
 
-`make check` runs pytest on tests/, then the block timing of section 7.3, the timing cross-check of section 7.4 and `signoff run signoff/whittle.toml`. Every stage runs, and any failing fails the check. pytest covers the layout build on good and bad input with the pin rules of section 4.1, the pin directions read from the schematics, the schematic writer against the committed schematics, the views of each cell, the select-pair behaviour of the functional models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1, the drive and area checks of section 6, wt_tgmux2_1 and wt_tmux2i_1 drawn at twice the standard width and passing signoff's drc and lvs and `signoff extract` from a configuration under build/twice/, with wt_tmux2i_1 at four times as a listed miss, wt_selbuf_4 at 32 and 3 fingers drawn as wts_selbuf_f32 and wts_selbuf_f3 and passing the same checks from a configuration under build/fingers/ with the gate widths of their schematics, the 3-finger cell also the pin access test of section 7.1, the default LEF of wt_selbuf_4 rebuilt against the committed one, finger counts of 0, 33, 2.5 and a word refused by the layout build and the schematic writer, the schematic's gate widths at 1, 3 and 32 fingers, and the subcircuit and GDS cell renamed by `name`, the pin access test of section 7.1 on every library cell and on the cases in tests/cases/pinaccess/, and study steps 1 and 2 of section 7.6. There, case_strap has a pin hemmed in by two straps at minimum spacing and must fail in all 28 placements, and case_pad, the same cell with that pin widened to a pad, must pass. tests/test_plan.py holds the plan's groups, select buffer fingers, nets and names, and refuses a candidate just past each limit of n, k, TG width and driver factor, naming the field and writing nothing. tests/test_route.py holds the floor plan, the flow configuration, the fill cells, the placement Liberty with a hand check of one pin capacitance, the reading of violations and of the Y net's capacitance, and the instance check of review finding R5 on the cases in tests/cases/route/. tests/test_study.py reuses a routed record, routes again after a generator change, keeps going past a failed candidate, and routes the 8:1 candidate n3_k2_tg1_d1 from plan to instance check, which must pass with no detailed-route violation and must stop a copy of the routed netlist with a buffer inserted. tests/test_block.py, tests/test_timing.py, tests/test_crosscheck.py and tests/test_netsim.py test the checks of the routed block in sections 7.2 to 7.5. tests/test_tree64.py and tests/test_tree64_energy.py test the 64:1 reference bench of section 6.3. tests/test_characterise.py tests the characteriser's functions, arcs, when terms and side-state classes, its pick of the slowest side state with unequal delays in both orders, its slew cover just inside and just past 2% with unequal slews in both orders, its shortfall report, its settling limit just inside and just past 2%, its energy and charge arithmetic, its picks of pin capacitance and select-arc margin with unequal values in both orders, and its failures on missing and garbled netlists, a missing ngspice, an ngspice error, a failed measurement and unparsed output lines, none of which writes a Liberty. A failed run must stop the runs queued after it. A stand-in ngspice gives a two-state mux whose state of greater delay has the greater slew, the smaller slew, or the greater slew on one edge only, and the tables must take the greater slew of each edge in all of them. Kit runs with the kit nokit, a cell the kit lacks and a kit cell without an entry must fail. The tests run a two by two grid on an inverter from netlist to Liberty, in one process and split over three, which must give the same Liberty. They run sg13g2_mux2_1 at the one grid point 0.0186 ns and 1 fF, and its A0 to X transition table must lie within 2% of the greater slew of two plain transients, one for each level of A1, written apart from the characteriser, and its delays within 2% of those of one of the two. They also hold three figures of the committed Liberty to hand calculations, as the table below gives. tests/test_verilog.py tests the Liberty writer and reader, the table lookup at and between grid points and just outside them, and the models.
+`make check` runs pytest on tests/, then the block timing of section 7.3, the timing cross-check of section 7.4 and `signoff run signoff/whittle.toml`. Every stage runs, and any failing fails the check. pytest covers the layout build on good and bad input with the pin rules of section 4.1, the pin directions read from the schematics, the schematic writer against the committed schematics, the views of each cell, the select-pair behaviour of the functional models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1, the drive and area checks of section 6, wt_tgmux2_1 and wt_tmux2i_1 drawn at twice the standard width and passing signoff's drc and lvs and `signoff extract` from a configuration under build/twice/, with wt_tmux2i_1 at four times as a listed miss, wt_selbuf_4 at 32 and 3 fingers drawn as wts_selbuf_f32 and wts_selbuf_f3 and passing the same checks from a configuration under build/fingers/ with the gate widths of their schematics, the 3-finger cell also the pin access test of section 7.1, the default LEF of wt_selbuf_4 rebuilt against the committed one, finger counts of 0, 33, 2.5 and a word refused by the layout build and the schematic writer, the schematic's gate widths at 1, 3 and 32 fingers, and the subcircuit and GDS cell renamed by `name`, the pin access test of section 7.1 on every library cell and on the cases in tests/cases/pinaccess/, and study steps 1 and 2 of section 7.6. There, case_strap has a pin hemmed in by two straps at minimum spacing and must fail in all 28 placements, and case_pad, the same cell with that pin widened to a pad, must pass. tests/test_plan.py holds the plan's groups, select buffer fingers, nets and names, and refuses a candidate just past each limit of n, k, TG width and driver factor, naming the field and writing nothing. tests/test_route.py holds the floor plan, the flow configuration, the fill cells, the placement Liberty with a hand check of one pin capacitance, the reading of violations and of the Y net's capacitance, and the instance check of review finding R5 on the cases in tests/cases/route/. tests/test_study.py reuses a routed record, routes again after a generator change, keeps going past a failed candidate, and routes the 8:1 candidate n3_k2_tg1_d1 from plan to instance check, which must pass with no detailed-route violation and must stop a copy of the routed netlist with a buffer inserted. tests/test_block.py, tests/test_timing.py, tests/test_crosscheck.py and tests/test_netsim.py test the checks of the routed block in sections 7.2 to 7.5. tests/test_driven_path.py times wt_tgmux2_1 behind kit gates in OpenSTA, on the committed Liberty, and in ngspice, on the extracted netlists, at tt and ss. sg13g2_inv_1 drives A0 while a second one holds A1 low, and sg13g2_buf_1 drives a wt_selbuf_4 whose pair switches the cell while two sg13g2_inv_1 hold its data pins, with each data pin high in turn. The inputs take a 50 ps ramp. At the max_capacitance of Y, OpenSTA must not lie more than 5% and 2 ps below ngspice on any edge, which fails today and is a listed miss (section 10.6). At 1 fF the two must agree within 0.75 to 1.3 times, which a factor of 2 in either falls outside, and each tool must see Y move with the sense that the case gives. The limit is tested just inside and past 5% and 2 ps, and the reader on missing, doubled and garbled lines. tests/test_tree64.py and tests/test_tree64_energy.py test the 64:1 reference bench of section 6.3. tests/test_characterise.py tests the characteriser's functions, arcs, when terms and side-state classes, its pick of the slowest side state with unequal delays in both orders, its slew cover just inside and just past 2% with unequal slews in both orders, its shortfall report, its settling limit just inside and just past 2%, its energy and charge arithmetic, its picks of pin capacitance and select-arc margin with unequal values in both orders, and its failures on missing and garbled netlists, a missing ngspice, an ngspice error, a failed measurement and unparsed output lines, none of which writes a Liberty. A failed run must stop the runs queued after it. A stand-in ngspice gives a two-state mux whose state of greater delay has the greater slew, the smaller slew, or the greater slew on one edge only, and the tables must take the greater slew of each edge in all of them. Kit runs with the kit nokit, a cell the kit lacks and a kit cell without an entry must fail. The tests run a two by two grid on an inverter from netlist to Liberty, in one process and split over three, which must give the same Liberty. They run sg13g2_mux2_1 at the one grid point 0.0186 ns and 1 fF, and its A0 to X transition table must lie within 2% of the greater slew of two plain transients, one for each level of A1, written apart from the characteriser, and its delays within 2% of those of one of the two. They also hold three figures of the committed Liberty to hand calculations, as the table below gives. tests/test_verilog.py tests the Liberty writer and reader, the table lookup at and between grid points and just outside them, and the models.
 
 | figure | hand calculation | allowed |
 |---|---|---|
