@@ -227,7 +227,10 @@ def test_tools_agree_at_a_light_load(measured, corner):
     # With 1 fF on Y the driver adds little, and the two tools agree within
     # a band that a factor of 2 in either falls outside. The kit's Liberty of
     # sg13g2_inv_1 puts OpenSTA up to 17% above ngspice there at ss.
-    _, sta, ngspice = measured[(corner, "light")]
+    load, sta, ngspice = measured[(corner, "light")]
+    print(f"{corner}, {load * 1e3:g} fF on Y\n" + "\n".join(
+        f"{name}: OpenSTA {sta[name] * 1e3:.1f} ps, ngspice {ngspice[name] * 1e3:.1f} ps, "
+        f"ratio {sta[name] / ngspice[name]:.3f}" for name in CASE_PATHS))
     for name in CASE_PATHS:
         assert 0.75 < sta[name] / ngspice[name] < 1.3, \
             f"{corner} {name}: OpenSTA {sta[name] * 1e3:.1f} ps, ngspice {ngspice[name] * 1e3:.1f} ps"
