@@ -682,7 +682,22 @@ Against the Liberty committed at 592071e, the typical transition tables rose by 
 
 `signoff run signoff/whittle.toml --only models,rebuilt` on the Liberty of commit 4814a5c passed all 425 items of the arcs check, among them 24 at the sharpest bends of the tables. Its closest item came to 0.82 of its tolerance, the fall slew of S1 to Y of wt_tgseg8i_1 in the positive sense at tt with 0.174 ns and 23.4 fF. There the table gives 117.1 ps, from a class that signoff's sample of side states did not hold, while the sample gave 103.6 to 112.5 ps.
 
-The select-arc margin of wt_tgmux2_1, written in the Liberty, is 58.3 ps at tt and 79.9 ps at ss. The input capacitances of the Liberty are listed below, in fF.
+The select-arc margin of wt_tgmux2_1, written in the Liberty, is 58.3 ps at tt and 79.9 ps at ss.
+
+The driven paths of section 9 gave the delays below at the 0.0234 pF max_capacitance of Y, from `build/venv/bin/python -m pytest -s tests/test_driven_path.py` on commit 9bdd5ab on 2026-12-21. Each delay runs from the 50% point of the first gate's input to that of Y, and the ratio is OpenSTA over ngspice.
+
+| path | input edge | Y | tt OpenSTA (ps) | tt ngspice (ps) | tt ratio | ss OpenSTA (ps) | ss ngspice (ps) | ss ratio |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 into A0, A1 low | rise | fall | 99.1 | 129.6 | 0.764 | 155.2 | 204.5 | 0.759 |
+| sg13g2_inv_1 into A0, A1 low | fall | rise | 108.9 | 156.7 | 0.695 | 166.4 | 242.0 | 0.688 |
+| sg13g2_buf_1 into wt_selbuf_4, A1 high | rise | rise | 207.1 | 259.2 | 0.799 | 321.1 | 404.4 | 0.794 |
+| sg13g2_buf_1 into wt_selbuf_4, A1 high | fall | fall | 195.5 | 229.2 | 0.853 | 306.8 | 362.2 | 0.847 |
+| sg13g2_buf_1 into wt_selbuf_4, A0 high | rise | fall | 200.4 | 234.8 | 0.854 | 313.5 | 370.4 | 0.846 |
+| sg13g2_buf_1 into wt_selbuf_4, A0 high | fall | rise | 202.9 | 258.1 | 0.786 | 315.9 | 403.6 | 0.783 |
+
+OpenSTA lies 24 to 31% below ngspice on the data paths and 15 to 22% below on the select paths, against the 5% of signoff's arcs tolerance. The TG takes the difference from the driver's resistance times the load beyond it, which lies in neither the driver's arc nor the TG's. signoff's arcs check holds the tables to ideal sources at every load up to the max_capacitance, so a table that took in a driver's time would miss its tolerance wherever the path misses 5%. In the same run at 1 fF, OpenSTA lay 7 to 17% above ngspice on the data paths, and 3.0% (tt) and 3.6% (ss) below it on the select path with A0 high and Y rising, so no load limit as large as one data pin of the library brings every path within 5% either.
+
+The input capacitances of the Liberty are listed below, in fF.
 
 | cell | pins | tt | ss |
 |---|---|---|---|
