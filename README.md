@@ -695,7 +695,7 @@ The driven paths of section 9 gave the delays below at the 0.0234 pF max_capacit
 | sg13g2_buf_1 into wt_selbuf_4, A0 high | rise | fall | 200.4 | 234.8 | 0.854 | 313.5 | 370.4 | 0.846 |
 | sg13g2_buf_1 into wt_selbuf_4, A0 high | fall | rise | 202.9 | 258.1 | 0.786 | 315.9 | 403.6 | 0.783 |
 
-OpenSTA lies 24 to 31% below ngspice on the data paths and 15 to 22% below on the select paths, against the 5% of signoff's arcs tolerance. The TG takes the difference from the driver's resistance times the load beyond it, which lies in neither the driver's arc nor the TG's. signoff's arcs check holds the tables to ideal sources at every load up to the max_capacitance, so a table that took in a driver's time would miss its tolerance wherever the path misses 5%. In the same run at 1 fF, OpenSTA lay 7 to 17% above ngspice on the data paths, and 3.0% (tt) and 3.6% (ss) below it on the select path with A0 high and Y rising, so no load limit as large as one data pin of the library brings every path within 5% either.
+OpenSTA lies 24 to 31% below ngspice on the data paths and 15 to 22% below on the select paths, against the 5% of signoff's arcs tolerance. The TG takes the difference from the driver's resistance times the load beyond it, which lies in neither the driver's arc nor the TG's. signoff's arcs check holds the tables to ideal sources at every load up to the max_capacitance, so a table that took in a driver's time would miss its tolerance wherever the path misses 5%. In the same run at 1 fF, OpenSTA lay 7 to 17% above ngspice on the data paths, and 3.0% (tt) and 3.6% (ss) below it on the select path with A0 high and Y rising. Taken as linear in the load between the two runs, that path reaches 5% short at about 3 fF, below the 6.9 to 7.8 fF of one data pin of the library's cells, so a load limit cannot bring every path within 5% and leave the cell a load to drive.
 
 The input capacitances of the Liberty are listed below, in fF.
 
