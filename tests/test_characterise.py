@@ -637,29 +637,38 @@ def test_kit_library_is_never_the_whittle_library(tmp_path):
 KIT_NETLISTS = ROOT / "build" / "extracted"
 
 
-def plain_edges(tmp_path, netlist, a1, slew_ns, load_pf):
-    """Slews and delays of X while A0 rises and falls, from a batch deck of its own."""
+def plain_edges(tmp_path, cell, a1, slew_ns, load_pf):
+    """Slews and delays of the output at tt while A0 rises and falls with S = 0, from
+    a batch deck of its own, each given for the output's rise and then its fall."""
+    netlist = KIT_NETLISTS / f"{cell}.spice"
+    ports = spice.read_ports(netlist, cell)
+    output = "x" if "X" in ports else "y"
+    design = characterise.KIT_DESIGNS.get(cell) or characterise.DESIGNS[cell]
+    function = characterise.expression(design.functions[output.upper()])
+    inverting = not function({"A0": 1, "A1": 0, "S": 0})
+    up, down = ("fall", "rise") if inverting else ("rise", "fall")
     ramp = slew_ns / 0.6 * 1e-9
     models = spice.kit()[1]
     deck = "\n".join([
-        f"plain transient of sg13g2_mux2_1, A1 = {a1}",
+        f"plain transient of {cell}, A1 = {a1}",
         f".lib {models / 'cornerMOSlv.lib'} mos_tt",
         ".temp 25",
         f".include {netlist}",
-        "x1 x a0 a1 s vdd vss sg13g2_mux2_1",
+        f"x1 {' '.join(port.lower() for port in ports)} {cell}",
         "vvdd vdd 0 1.2",
         "vvss vss 0 0",
         "vs s 0 0",
+        *(["vs_n s_n 0 1.2"] if "S_N" in ports else []),
         f"va1 a1 0 {1.2 * a1:g}",
         f"va0 a0 0 pwl(0 0 100p 0 {100e-12 + ramp:.6g} 1.2 1100p 1.2 {1100e-12 + ramp:.6g} 0)",
-        f"cx x 0 {load_pf}p",
+        f"c{output} {output} 0 {load_pf}p",
         ".tran 0.1p 2.2n 0 1p",
-        ".meas tran rise trig v(x) val=0.24 rise=1 targ v(x) val=0.96 rise=1",
-        ".meas tran fall trig v(x) val=0.96 fall=1 targ v(x) val=0.24 fall=1",
-        ".meas tran up trig v(a0) val=0.6 rise=1 targ v(x) val=0.6 rise=1",
-        ".meas tran down trig v(a0) val=0.6 fall=1 targ v(x) val=0.6 fall=1",
+        f".meas tran rise trig v({output}) val=0.24 rise=1 targ v({output}) val=0.96 rise=1",
+        f".meas tran fall trig v({output}) val=0.96 fall=1 targ v({output}) val=0.24 fall=1",
+        f".meas tran up trig v(a0) val=0.6 {up}=1 targ v({output}) val=0.6 rise=1",
+        f".meas tran down trig v(a0) val=0.6 {down}=1 targ v({output}) val=0.6 fall=1",
         ".end", ""])
-    log = spice.run(deck, tmp_path / f"plain{a1}", "plain")
+    log = spice.run(deck, tmp_path / f"plain_{cell}_{a1}", "plain")
     found = {name: float(value) * 1e9 for name, value in
              re.findall(r"^(rise|fall|up|down)\s*=\s*([-+\d.eE]+)", log, re.M)}
     assert sorted(found) == ["down", "fall", "rise", "up"], "the plain deck measured no edge"
@@ -680,7 +689,7 @@ def test_kit_mux2_data_arc_covers_both_side_states(tmp_path, monkeypatch):
     table = [timing.tables[f"{edge}_transition"].values[0][0] for edge in ("rise", "fall")]
     delay = [timing.tables[f"cell_{edge}"].values[0][0] for edge in ("rise", "fall")]
 
-    plain = [plain_edges(tmp_path, netlist, a1, slew, load) for a1 in (0, 1)]
+    plain = [plain_edges(tmp_path, "sg13g2_mux2_1", a1, slew, load) for a1 in (0, 1)]
     slews = [edges[0] for edges in plain]
     assert abs(slews[1][0] / slews[0][0] - 1) > 0.05, "the A1 states no longer differ in slew"
     for edge in (0, 1):
@@ -690,3 +699,24 @@ def test_kit_mux2_data_arc_covers_both_side_states(tmp_path, monkeypatch):
 
     # the delays are those of one of the two states
     assert any(all(abs(d / p - 1) < 0.02 for d, p in zip(delay, edges[1])) for edges in plain)
+
+
+# ---------------------------------------------------------------------------
+# wt_tmux2i_1 against plain transients
+# ---------------------------------------------------------------------------
+
+DELAY_CLASS_MISS = "listed miss whittle-tree:characterise:delay-cover in signoff/pending"
+
+
+@pytest.mark.xfail(strict=True, reason=DELAY_CLASS_MISS)
+def test_tmux_falling_delay_is_that_of_the_slower_a1_state(tmp_path):
+    # A1 high gives the greater sum of rising and falling delay, and A1 low
+    # the slower fall of Y
+    slew, load = 0.3294, 0.001
+    point = characterise.SLEWS.index(slew), characterise.LOADS.index(load)
+    listed = liberty.values(table("wt_tmux2i_1", "Y", "A0", "cell_fall"))[point[0]][point[1]]
+    falls = [plain_edges(tmp_path, "wt_tmux2i_1", a1, slew, load)[1][1] for a1 in (0, 1)]
+    assert abs(falls[0] / falls[1] - 1) > 0.05, "the A1 states no longer differ in delay"
+    slower = max(falls)
+    assert abs(listed / slower - 1) <= 0.05, \
+        f"the table gives {listed * 1e3:.1f} ps, the slower A1 state {slower * 1e3:.1f} ps"
