@@ -172,29 +172,72 @@ def test_slowest_of_no_state_fails():
 
 
 # ---------------------------------------------------------------------------
-# Slew cover
+# Delay and slew cover
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("slews, first, expected", [
-    ([(0.100, 0.100), (0.1021, 0.100)], 0, [0, 1]),
-    ([(0.100, 0.100), (0.1019, 0.100)], 0, [0]),
-    ([(0.100, 0.100), (0.100, 0.1021)], 0, [0, 1]),
-    ([(0.1021, 0.100), (0.100, 0.100)], 1, [1, 0]),
-    ([(0.100, 0.130), (0.120, 0.100), (0.110, 0.100)], 2, [2, 1, 0]),
-    ([(0.120, 0.130), (0.100, 0.100)], 1, [1, 0]),
-    ([(0.100, 0.100), (0.120, 0.100), (0.120, 0.100)], 0, [0, 1]),
+@pytest.mark.parametrize("figures, chosen, expected", [
+    ([(0.100, 0.100), (0.1021, 0.100)], [0], [0, 1]),
+    ([(0.100, 0.100), (0.1019, 0.100)], [0], [0]),
+    ([(0.100, 0.100), (0.100, 0.1021)], [0], [0, 1]),
+    ([(0.1021, 0.100), (0.100, 0.100)], [1], [1, 0]),
+    ([(0.100, 0.130), (0.120, 0.100), (0.110, 0.100)], [2], [2, 1, 0]),
+    ([(0.120, 0.130), (0.100, 0.100)], [1], [1, 0]),
+    ([(0.100, 0.100), (0.120, 0.100), (0.120, 0.100)], [0], [0, 1]),
+    ([(0.100, 0.100), (0.120, 0.100), (0.100, 0.120)], [0, 1], [0, 1, 2]),
 ])
-def test_slew_cover(slews, first, expected):
-    assert characterise.slew_cover(slews, first) == expected
+def test_widen(figures, chosen, expected):
+    assert characterise.widen(figures, chosen) == expected
 
 
-def test_slew_cover_of_no_state_fails():
+def test_widen_of_no_state_fails():
     with pytest.raises(CharacteriseError, match="no side state"):
-        characterise.slew_cover([], 0)
+        characterise.widen([], [0])
 
 
-def grid_of(rise, fall, delay=0.05):
-    return [[EdgeResult(delay=[delay, delay], slew=[rise, fall], energy=[0.001, 0.001])
+# The first class has the greater delay sum in every case
+@pytest.mark.parametrize("delays, slews, expected", [
+    ([(0.100, 0.120), (0.1021, 0.100)], [(0.05, 0.05), (0.05, 0.05)], [0, 1]),
+    ([(0.100, 0.120), (0.1019, 0.100)], [(0.05, 0.05), (0.05, 0.05)], [0]),
+    ([(0.120, 0.100), (0.100, 0.1021)], [(0.05, 0.05), (0.05, 0.05)], [0, 1]),
+    ([(0.100, 0.120), (0.0900, 0.100)], [(0.05, 0.05), (0.06, 0.05)], [0, 1]),
+    ([(0.130, 0.100), (0.100, 0.110), (0.100, 0.105)],
+     [(0.05, 0.05), (0.05, 0.05), (0.06, 0.05)], [0, 1, 2]),
+    ([(0.130, 0.100), (0.100, 0.110), (0.100, 0.105)],
+     [(0.05, 0.05), (0.06, 0.05), (0.05, 0.05)], [0, 1]),
+])
+def test_cover_classes_at_one_point(delays, slews, expected):
+    assert characterise.cover_classes([(delays, slews)]) == expected
+
+
+# The second point adds the class whose delay or slew passes there alone
+EVEN = [(0.05, 0.05)] * 3
+
+
+@pytest.mark.parametrize("second, expected", [
+    (([(0.020, 0.020), (0.020, 0.020), (0.0205, 0.020)], EVEN), [0, 2]),
+    (([(0.020, 0.020), (0.020, 0.020), (0.0203, 0.020)], EVEN), [0]),
+    (([(0.020, 0.020), (0.020, 0.0205), (0.020, 0.020)], EVEN), [0, 1]),
+    (([(0.020, 0.020)] * 3, [(0.05, 0.05), (0.05, 0.06), (0.05, 0.05)]), [0, 1]),
+    (([(0.030, 0.020), (0.020, 0.020), (0.020, 0.020)], EVEN), [0]),
+])
+def test_cover_classes_at_two_points(second, expected):
+    first = ([(0.100, 0.100), (0.090, 0.100), (0.100, 0.090)], EVEN)
+    assert characterise.cover_classes([first, second]) == expected
+
+
+@pytest.mark.parametrize("points, message", [
+    ([],                                                        "no probe point"),
+    ([([(0.1, 0.1)], [(0.05, 0.05), (0.05, 0.05)])],             "different classes"),
+    ([([(0.1, 0.1)], [(0.05, 0.05)]),
+      ([(0.1, 0.1), (0.1, 0.1)], [(0.05, 0.05), (0.05, 0.05)])], "different classes"),
+])
+def test_cover_of_unmatched_probes_fails(points, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.cover_classes(points)
+
+
+def grid_of(rise, fall, delay=(0.05, 0.05)):
+    return [[EdgeResult(delay=list(delay), slew=[rise, fall], energy=[0.001, 0.001])
              for _ in characterise.LOADS] for _ in characterise.SLEWS]
 
 
@@ -204,28 +247,52 @@ def grid_of(rise, fall, delay=0.05):
     ((0.030, 0.030), (0.040, 0.040)),
     ((0.040, 0.040), (0.030, 0.030)),
 ])
-def test_table_takes_the_greater_slew_of_the_grids(picked, other):
+def test_tables_take_the_greater_delay_and_slew_of_the_grids(picked, other):
     arc = characterise.Arc("Y", "A0", "positive_unate", "", [])
-    tables = characterise.assemble(arc, [grid_of(*picked, delay=0.05), grid_of(*other, delay=0.04)])
+    grids = [grid_of(0.040, 0.030, delay=picked), grid_of(0.030, 0.040, delay=other)]
+    tables = characterise.assemble(arc, grids)
     assert tables["timing"]["rise_transition"].values[3][3] == 0.040
     assert tables["timing"]["fall_transition"].values[0][6] == 0.040
-    assert tables["timing"]["cell_rise"].values[3][3] == 0.05
+    assert tables["timing"]["cell_rise"].values[3][3] == 0.040
+    assert tables["timing"]["cell_fall"].values[6][0] == 0.040
 
 
-@pytest.mark.parametrize("cover, grids, expected", [
-    ([(0.040, 0.030)], [(0.040, 0.030), (0.044, 0.030)], 0.1),
-    ([(0.040, 0.030)], [(0.044, 0.030), (0.040, 0.030)], 0.1),
-    ([(0.040, 0.030)], [(0.040, 0.030), (0.040, 0.033)], 0.1),
-    ([(0.040, 0.030), (0.044, 0.033)], [(0.040, 0.030), (0.044, 0.033)], 0.0),
+def test_energy_comes_from_the_first_grid():
+    arc = characterise.Arc("Y", "A0", "positive_unate", "", [])
+    grids = [grid_of(0.04, 0.04), grid_of(0.04, 0.04)]
+    for row in grids[1]:
+        for point in row:
+            point.energy = [0.002, 0.002]
+    tables = characterise.assemble(arc, grids)
+    assert tables["power"]["rise_power"].values[3][3] == 0.001
+
+
+@pytest.mark.parametrize("kind, cover, grids, expected", [
+    ("slew",  [(0.040, 0.030)], [(0.040, 0.030), (0.044, 0.030)], 0.1),
+    ("slew",  [(0.040, 0.030)], [(0.044, 0.030), (0.040, 0.030)], 0.1),
+    ("slew",  [(0.040, 0.030)], [(0.040, 0.030), (0.040, 0.033)], 0.1),
+    ("slew",  [(0.040, 0.030), (0.044, 0.033)], [(0.040, 0.030), (0.044, 0.033)], 0.0),
+    ("delay", [(0.040, 0.030)], [(0.040, 0.030), (0.044, 0.030)], 0.1),
+    ("delay", [(0.040, 0.030)], [(0.044, 0.030), (0.040, 0.030)], 0.1),
+    ("delay", [(0.040, 0.030)], [(0.040, 0.030), (0.040, 0.033)], 0.1),
+    ("delay", [(0.040, 0.030), (0.044, 0.033)], [(0.040, 0.030), (0.044, 0.033)], 0.0),
 ])
-def test_shortfall(cover, grids, expected):
-    found = characterise.shortfall([grid_of(*c) for c in cover], [grid_of(*g) for g in grids])
+def test_shortfall(kind, cover, grids, expected):
+    # the figure that is not compared stays equal in every grid
+    def grid(figures):
+        return grid_of(*figures) if kind == "slew" else grid_of(0.05, 0.05, delay=figures)
+    found = characterise.shortfall([grid(c) for c in cover], [grid(g) for g in grids], kind)
     assert found == pytest.approx(expected)
 
 
 def test_shortfall_of_no_grid_fails():
     with pytest.raises(CharacteriseError, match="no grid"):
-        characterise.shortfall([], [grid_of(0.04, 0.03)])
+        characterise.shortfall([], [grid_of(0.04, 0.03)], "slew")
+
+
+def test_shortfall_of_an_unknown_figure_fails():
+    with pytest.raises(CharacteriseError, match="no figure 'energy'"):
+        characterise.shortfall([grid_of(0.04, 0.03)], [grid_of(0.04, 0.03)], "energy")
 
 
 @pytest.mark.parametrize("charges, expected", [
@@ -514,7 +581,7 @@ class StandIn:
     """A session that answers each edge from the levels of A1, as a table says."""
 
     slews = {}                         # level of A1: (first, second) edge slew in s
-    delays = {0: 50e-12, 1: 45e-12}
+    delays = {0: (50e-12, 50e-12), 1: (45e-12, 45e-12)}       # the same for delay
 
     def __init__(self, deck_text, folder, name):
         self.folder = Path(folder)
@@ -544,7 +611,8 @@ class StandIn:
         high = function(dict(levels, **{moved: 1}))
         low = function(dict(levels, **{moved: 0}))
         slew = self.slews[levels["A1"]] if moved == "A0" else (40e-12, 40e-12)
-        numbers = {"d1": self.delays[levels["A1"]], "d2": self.delays[levels["A1"]],
+        delay = self.delays[levels["A1"]] if moved == "A0" else (50e-12, 50e-12)
+        numbers = {"d1": delay[0], "d2": delay[1],
                    "t1": slew[0], "t2": slew[1], "y1": 1.2 * high, "y2": 1.2 * low}
         return [f"{tag} " + " ".join(f"{numbers.get(name, 0.0):g}" for name in names)]
 
@@ -575,6 +643,33 @@ def test_table_covers_the_slew_of_both_side_states(tmp_path, monkeypatch, slews)
     for kind in ("rise_transition", "fall_transition"):
         assert timing.tables[kind].values == [[pytest.approx(0.040)] * 2] * 2
     assert timing.tables["cell_rise"].values == [[pytest.approx(0.050)] * 2] * 2
+
+
+# A1 = 0 has the greater delay sum in the first two cases, and A1 = 1 the
+# slower second edge
+@pytest.mark.parametrize("delays", [
+    {0: (50e-12, 40e-12), 1: (44e-12, 44e-12)},
+    {0: (44e-12, 44e-12), 1: (50e-12, 40e-12)},
+    {0: (50e-12, 50e-12), 1: (40e-12, 40e-12)},
+    {0: (40e-12, 40e-12), 1: (50e-12, 50e-12)},
+])
+def test_table_covers_the_delay_of_both_side_states(tmp_path, monkeypatch, delays):
+    monkeypatch.setattr(characterise, "Session", StandIn)
+    monkeypatch.setattr(StandIn, "slews", {0: (40e-12, 40e-12), 1: (40e-12, 40e-12)})
+    monkeypatch.setattr(StandIn, "delays", delays)
+    monkeypatch.setattr(characterise, "SLEWS", [0.0186, 0.3294])
+    monkeypatch.setattr(characterise, "LOADS", [0.001, 0.0648])
+    (tmp_path / "case_mux.spice").write_text(CASE_MUX_NETLIST)
+    lef = tmp_path / "case_mux.lef"
+    lef.write_text(SIZE.read_text().replace("case_inv", "case_mux"))
+
+    cell = characterise.characterise("case_mux", TT, tmp_path / "case_mux.spice", lef,
+                                     tmp_path / "work", design=CASE_MUX)
+    timing = next(t for t in next(p for p in cell.pins if p.name == "Y").timings
+                  if t.related == "A0")
+    for kind, edge in (("cell_rise", 0), ("cell_fall", 1)):
+        slowest = max(state[edge] for state in delays.values()) * 1e9
+        assert timing.tables[kind].values == [[pytest.approx(slowest)] * 2] * 2
 
 
 # ---------------------------------------------------------------------------
@@ -647,7 +742,11 @@ def plain_edges(tmp_path, cell, a1, slew_ns, load_pf):
     function = characterise.expression(design.functions[output.upper()])
     inverting = not function({"A0": 1, "A1": 0, "S": 0})
     up, down = ("fall", "rise") if inverting else ("rise", "fall")
-    ramp = slew_ns / 0.6 * 1e-9
+
+    # each edge gets 1 ns after its ramp to settle
+    ramp = slew_ns / 0.6
+    second = 0.1 + ramp + 1.0
+    stop = second + ramp + 1.0
     models = spice.kit()[1]
     deck = "\n".join([
         f"plain transient of {cell}, A1 = {a1}",
@@ -660,9 +759,10 @@ def plain_edges(tmp_path, cell, a1, slew_ns, load_pf):
         "vs s 0 0",
         *(["vs_n s_n 0 1.2"] if "S_N" in ports else []),
         f"va1 a1 0 {1.2 * a1:g}",
-        f"va0 a0 0 pwl(0 0 100p 0 {100e-12 + ramp:.6g} 1.2 1100p 1.2 {1100e-12 + ramp:.6g} 0)",
+        f"va0 a0 0 pwl(0 0 0.1n 0 {0.1 + ramp:.6g}n 1.2 {second:.6g}n 1.2 "
+        f"{second + ramp:.6g}n 0)",
         f"c{output} {output} 0 {load_pf}p",
-        ".tran 0.1p 2.2n 0 1p",
+        f".tran 0.1p {stop:.6g}n 0 1p",
         f".meas tran rise trig v({output}) val=0.24 rise=1 targ v({output}) val=0.96 rise=1",
         f".meas tran fall trig v({output}) val=0.96 fall=1 targ v({output}) val=0.24 fall=1",
         f".meas tran up trig v(a0) val=0.6 {up}=1 targ v({output}) val=0.6 rise=1",
@@ -697,18 +797,17 @@ def test_kit_mux2_data_arc_covers_both_side_states(tmp_path, monkeypatch):
         assert all(table[edge] >= 0.98 * state[edge] for state in slews)
         assert table[edge] <= 1.02 * worst
 
-    # the delays are those of one of the two states
-    assert any(all(abs(d / p - 1) < 0.02 for d, p in zip(delay, edges[1])) for edges in plain)
+    # each delay is that of the slower state on its own edge
+    for edge in (0, 1):
+        slower = max(edges[1][edge] for edges in plain)
+        assert abs(delay[edge] / slower - 1) < 0.02, \
+            f"edge {edge}: the table gives {delay[edge] * 1e3:.1f} ps, the slower state {slower * 1e3:.1f} ps"
 
 
 # ---------------------------------------------------------------------------
 # wt_tmux2i_1 against plain transients
 # ---------------------------------------------------------------------------
 
-DELAY_CLASS_MISS = "listed miss whittle-tree:characterise:delay-cover in signoff/pending"
-
-
-@pytest.mark.xfail(strict=True, reason=DELAY_CLASS_MISS)
 def test_tmux_falling_delay_is_that_of_the_slower_a1_state(tmp_path):
     # A1 high gives the greater sum of rising and falling delay, and A1 low
     # the slower fall of Y
@@ -720,3 +819,29 @@ def test_tmux_falling_delay_is_that_of_the_slower_a1_state(tmp_path):
     slower = max(falls)
     assert abs(listed / slower - 1) <= 0.05, \
         f"the table gives {listed * 1e3:.1f} ps, the slower A1 state {slower * 1e3:.1f} ps"
+
+
+def test_tgmux_rising_delay_at_the_slowest_ramp(tmp_path):
+    # The bare TG output follows a slow ramp smoothly, and the table must not
+    # take the measure between coarse time points
+    slew, load = 2.5074, 0.001
+    point = characterise.SLEWS.index(slew), characterise.LOADS.index(load)
+    listed = liberty.values(table("wt_tgmux2_1", "Y", "A0", "cell_rise"))[point[0]][point[1]]
+    slower = max(plain_edges(tmp_path, "wt_tgmux2_1", a1, slew, load)[1][0] for a1 in (0, 1))
+    assert abs(listed / slower - 1) <= 0.05, \
+        f"the table gives {listed * 1e3:.1f} ps, plain transients {slower * 1e3:.1f} ps"
+
+
+@pytest.mark.parametrize("output, slew, limit", [
+    ("Y", 2.5074, characterise.PASS_STEP),
+    ("Y", 0.0186, characterise.PASS_STEP),
+    ("",  2.5074, None),
+])
+def test_time_step_limit_on_a_pass_output(output, slew, limit):
+    edge = Edge("A0", {"A0": 0, "A1": 0, "S": 0}, slew, {"Y": 0.001}, output,
+                "positive_unate" if output else "")
+    commands, _, _ = characterise.edge_commands(edge, TGMUX, ["A0", "A1", "S", "S_N"], TT,
+                                                TGMUX.kohm, "R0")
+    words = next(c for c in commands if c.startswith("tran ")).split()
+    stop, found = float(words[2]), float(words[4])
+    assert found == pytest.approx(limit if limit else stop / 10, rel=1e-5)

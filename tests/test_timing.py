@@ -76,7 +76,11 @@ def test_margin_present_and_absent():
 
 
 def test_margin_of_the_committed_liberty():
-    assert timing.margins(LIBERTY["tt"].read_text())["wt_tgmux2_1"].value == 0.058283
+    # The figure is read at test time, because a new characterisation moves it
+    text = LIBERTY["tt"].read_text()
+    written = re.search(r"cell \(wt_tgmux2_1\) \{\s*/\* select-arc margin [^:]*: ([\d.]+) ns", text)
+    assert written, "the typical Liberty gives wt_tgmux2_1 no select-arc margin"
+    assert timing.margins(text)["wt_tgmux2_1"].value == float(written.group(1))
     for corner, path in LIBERTY.items():
         cells = {c.name: c for c in timing.library_cells(path)}
         assert cells["wt_tgmux2_1"].passes == {"Y": 0.0234}

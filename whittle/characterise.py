@@ -33,14 +33,16 @@ LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]              # pF
 
 PROBE_SLEW    = SLEWS[3]               # side states and pin capacitance
 PROBE_LOAD    = LOADS[0]
+FAST_SLEW     = SLEWS[0]               # side states, second probe
 PASSIVE_SLEWS = [SLEWS[0], SLEWS[6]]
 RAMP          = 0.6                    # share of a straight ramp between 20% and 80%
 START         = 0.1                    # ns, first edge
 SETTLE        = 8                      # time constants after each edge
 SETTLED       = 0.02                   # share of VDD from the rail at each window's end
 PASS_MAX_LOAD = 0.0234                 # pF, see doc/design_review.rst case 1
-COVER_GAP     = 0.02                   # share by which a class's probe slew may pass the grids'
+COVER_GAP     = 0.02                   # share by which a class's probe may pass the grids'
 DRIVER        = "sg13g2_inv_1"         # drives the data pins for the select-arc margin
+PASS_STEP     = 20e-12                 # s, greatest time step on the edges of a pass output
 
 # Looser than signoff's own runs, so that both corners fit the time budget
 OPTIONS = "noinit klu method={method} reltol=2e-3 chgtol=1e-16 trtol=0.5"
@@ -336,17 +338,31 @@ def slowest(delays):
     return best
 
 
-def slew_cover(slews, first):
-    """Classes to run a grid for: first, then on each edge the class of the greatest
-    slew where it passes the chosen ones' by more than COVER_GAP, the first of equals."""
-    if not slews:
+def widen(figures, chosen):
+    """The chosen classes, then on each edge the class of the greatest figure where it
+    passes the chosen ones' by more than COVER_GAP, the first of equals."""
+    if not figures:
         raise CharacteriseError("no side state to choose from")
-    chosen = [first]
+    chosen = list(chosen)
     for edge in (0, 1):
-        covered = max(slews[index][edge] for index in chosen)
-        worst = max(range(len(slews)), key=lambda index: (slews[index][edge], -index))
-        if slews[worst][edge] > covered * (1 + COVER_GAP):
+        covered = max(figures[index][edge] for index in chosen)
+        worst = max(range(len(figures)), key=lambda index: (figures[index][edge], -index))
+        if figures[worst][edge] > covered * (1 + COVER_GAP):
             chosen.append(worst)
+    return chosen
+
+
+def cover_classes(points):
+    """Classes to run a grid for, from the delays and slews of every class at each probe
+    point: the class of the greatest delay sum at the first point, whose grid gives the
+    energy, and at each point those that the delays and then the slews of either edge add."""
+    if not points:
+        raise CharacteriseError("no probe point to choose from")
+    chosen = None
+    for delays, slews in points:
+        if len(delays) != len(slews) or len(delays) != len(points[0][0]):
+            raise CharacteriseError("the probes give figures of different classes")
+        chosen = widen(slews, widen(delays, chosen or [slowest(delays)]))
     return chosen
 
 
@@ -579,7 +595,14 @@ def edge_commands(edge, design, inputs, corner, kohm, tag, inverted=()):
             commands.append(f"alter @v{node(pin)}[pwl] = {level_wave(level, vdd)}")
     for pin, value in edge.loads.items():
         commands.append(f"alter c{node(pin)} = {value * 1e-12:.6g}")
-    commands.append(f"tran {stop / 500:.6g} {stop:.6g} 0 {stop / 10:.6g}")
+
+    # A bare TG output follows a slow ramp so smoothly that the truncation
+    # control takes steps of a tenth of the run, and a delay interpolated
+    # between them fell up to 9% short, so such edges get a finer limit
+    limit = stop / 10
+    if edge.output in design.passes:
+        limit = min(limit, PASS_STEP)
+    commands.append(f"tran {stop / 500:.6g} {stop:.6g} 0 {limit:.6g}")
 
     p = node(edge.pin)
     names = []
@@ -676,7 +699,7 @@ def characterise(cell, corner, netlist, lef, folder, log=print, driver=None, run
                  design=None, every=None):
     """Liberty data of one cell at one corner. Given a dict as every, the grid of
     every class is run and the tables take all of them in, and every receives,
-    for each arc, the share by which some class's slew passes the cover's."""
+    for each arc, the shares by which some class's delay and slew pass the cover's."""
     design = design or DESIGNS.get(cell)
     if design is None:
         raise CharacteriseError(f"no design entry for {cell} in whittle.characterise")
@@ -739,10 +762,11 @@ def characterise(cell, corner, netlist, lef, folder, log=print, driver=None, run
         quiet = {pin: states[0] for pin in true_inputs
                  if (states := quiet_states(design, true_inputs, pin))}
 
-        # probes of every class, quiet input edges and the leakage sweep
-        tasks = [task(Edge(arc.pin, state, PROBE_SLEW, loads(arc.output, PROBE_LOAD),
+        # probes of every class at both slews, quiet input edges and the leakage sweep
+        tasks = [task(Edge(arc.pin, state, slew, loads(arc.output, PROBE_LOAD),
                            arc.output, arc.sense), "probe")
-                 for arc in found_arcs for state in arc.states]
+                 for arc in found_arcs for slew in (PROBE_SLEW, FAST_SLEW)
+                 for state in arc.states]
         tasks += [task(Edge(pin, state, slew, loads("", PROBE_LOAD)), "quiet")
                   for pin, state in quiet.items() for slew in PASSIVE_SLEWS]
         tasks.append(((cell, corner.name, "leakage"),
@@ -756,12 +780,14 @@ def characterise(cell, corner, netlist, lef, folder, log=print, driver=None, run
         covers, counts = [], []
         for arc in found_arcs:
             probes = [next(done) for _ in arc.states]
+            fast = [next(done) for _ in arc.states]
             for result in probes:
                 charges[arc.pin].append(result.pin)
                 if arc.pin in design.pairs:
                     charges[design.pairs[arc.pin]].append(result.partner)
-            chosen = slew_cover([result.slew for result in probes],
-                                slowest([result.delay for result in probes]))
+            chosen = cover_classes([([result.delay for result in found],
+                                     [result.slew for result in found])
+                                    for found in (probes, fast)])
             counts.append(len(chosen))
             if every is not None:
                 chosen += [k for k in range(len(arc.states)) if k not in chosen]
@@ -795,9 +821,11 @@ def characterise(cell, corner, netlist, lef, folder, log=print, driver=None, run
             tables = assemble(arc, grids[-1])
             name = f"{arc.pin} to {arc.output} {arc.sense} {arc.when or '(any state)'}"
             if every is not None:
-                every[(cell, corner.name, name)] = shortfall(grids[-1][:covering], grids[-1])
+                found = {kind: shortfall(grids[-1][:covering], grids[-1], kind)
+                         for kind in ("delay", "slew")}
+                every[(cell, corner.name, name)] = found
                 log(f"{cell} {corner.name}: {name}, cover short by "
-                    f"{every[(cell, corner.name, name)] * 100:.2f}%")
+                    f"{found['delay'] * 100:.2f}% in delay, {found['slew'] * 100:.2f}% in slew")
             timing = liberty.Timing(arc.pin, arc.sense, arc.when, tables["timing"])
             power = liberty.Power(arc.pin, arc.when, tables["power"])
             pins[arc.output].timings.append(timing)
@@ -862,13 +890,14 @@ def margin(differences):
 
 
 def assemble(arc, grids):
-    """Timing and energy tables of an arc. Delay and energy come from the first
-    grid, the delay's class, and each slew is the greatest of all the grids."""
+    """Timing and energy tables of an arc. Each delay and slew is the greatest of all
+    the grids, and energy comes from the first, the class of the greatest delay sum."""
     first = "rise" if arc.sense == "positive_unate" else "fall"
     out = {"timing": {}, "power": {}}
     for edge in ("rise", "fall"):
         k = 0 if edge == first else 1
-        delay = [[point.delay[k] for point in row] for row in grids[0]]
+        delay = [[max(grid[i][j].delay[k] for grid in grids) for j in range(len(LOADS))]
+                 for i in range(len(SLEWS))]
         slew = [[max(grid[i][j].slew[k] for grid in grids) for j in range(len(LOADS))]
                 for i in range(len(SLEWS))]
         energy = [[point.energy[k] for point in row] for row in grids[0]]
@@ -878,15 +907,17 @@ def assemble(arc, grids):
     return out
 
 
-def shortfall(cover, grids):
-    """The greatest share by which the slew of any grid passes the cover's greatest,
-    over every point and both edges."""
+def shortfall(cover, grids, kind):
+    """The greatest share by which the delay or slew (kind) of any grid passes the
+    cover's greatest, over every point and both edges."""
     if not cover or not grids:
         raise CharacteriseError("no grid to compare")
+    if kind not in ("delay", "slew"):
+        raise CharacteriseError(f"no figure {kind!r} to compare")
     worst = 0.0
     for i, j, edge in itertools.product(range(len(SLEWS)), range(len(LOADS)), (0, 1)):
-        covered = max(grid[i][j].slew[edge] for grid in cover)
-        highest = max(grid[i][j].slew[edge] for grid in grids)
+        covered = max(getattr(grid[i][j], kind)[edge] for grid in cover)
+        highest = max(getattr(grid[i][j], kind)[edge] for grid in grids)
         worst = max(worst, highest / covered - 1)
     return worst
 
@@ -1070,7 +1101,8 @@ def main(argv=None):
     parser.add_argument("--work", default=str(ROOT / "build" / "characterise"))
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--every-class", action="store_true",
-                        help="run the grid of every class and report how far the cover falls short")
+                        help="run the grid of every class and report how far the cover "
+                             "falls short in delay and in slew")
     args = parser.parse_args(argv)
     cells = args.cells or list(KIT_DESIGNS if args.kit else DESIGNS)
     every = {} if args.every_class else None
@@ -1085,9 +1117,11 @@ def main(argv=None):
     for path in written:
         print(f"wrote {path}")
     if every:
-        (cell, corner, name), gap = max(every.items(), key=lambda item: (item[1], item[0]))
-        print(f"characterise: the cover falls short of every class by at most "
-              f"{gap * 100:.2f}%, {cell} at {corner}, {name}")
+        for kind in ("delay", "slew"):
+            (cell, corner, name), found = max(every.items(),
+                                              key=lambda item: (item[1][kind], item[0]))
+            print(f"characterise: the cover falls short of every class by at most "
+                  f"{found[kind] * 100:.2f}% in {kind}, {cell} at {corner}, {name}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"characterise: {time.monotonic() - started:.0f} s, ngspice CPU "
           f"{used.ru_utime + used.ru_stime:.0f} s")
