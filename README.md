@@ -205,6 +205,7 @@ At the default of 4 fingers the generator draws the library cell, whose pads sec
 | loads | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 pF |
 | input | a straight ramp from an ideal source, rising and then falling in one transient |
 | ngspice options | method=gear, trap for wt_tgseg8i_1, reltol=2e-3, trtol=0.5, chgtol=1e-16 |
+| time step | at most a tenth of the transient, and 20 ps on the edges of a pass output |
 
 Each cell's Boolean function gives its arcs. A data pin has one sense and a timing group without a when. A select pin of a mux has two senses, and each gets a group whose when lists the routings of that sense, for example `!A0&A1` for S of wt_tgmux2_1. The complement pin of a pair switches against its partner at the same instant, so its arcs reuse the partner's transients with the sense reversed, as the review case on select arcs requires (doc/design_review.rst, section 2).
 
@@ -220,9 +221,9 @@ The side states of a group fall into classes. In a mux cell, two states are of o
 | wt_tgseg8i_1 | S2, each sense | 4 | four routings |
 | wt_selbuf_4 | A to S, A to S_N | 1 | |
 
-Each class is simulated at 0.3294 ns and 1 fF in one state, with the inputs away from the path low. The grid runs in the class of the greatest sum of rising and falling delay, which gives the delay and energy tables. On each edge, the class of the greatest slew gets a grid of its own where its slew passes that of the grids already chosen by more than 2%, so a group runs one to three grids. Each transition table takes the greatest slew of its group's grids at every point. `make classes` runs the grid of every class instead, and reports for each group the greatest share by which a class's slew passes the cover's at any point (section 10.6).
+Each class is simulated at 1 fF in one state, with the inputs away from the path low, once at 0.3294 ns and once at 0.0186 ns. The first grid runs in the class of the greatest sum of rising and falling delay at 0.3294 ns, and gives the energy tables. Then, at each of the two slews and on each edge, the class of the greatest delay gets a grid of its own where its delay passes that of the grids already chosen by more than 2%, and so does the class of the greatest slew. A group of the library's cells runs one to four grids. Each delay and transition table takes the greatest of its group's grids at every point, so that a timing group without a when gives the delay of the slowest class of each edge, and a select group that of the slowest routing its when allows. `make classes` runs the grid of every class instead, and reports for each group the greatest share by which a class's delay and a class's slew pass the cover's at any point (section 10.6).
 
-The options are looser than signoff's own, and wt_tgseg8i_1 integrates by the trapezoidal rule, which needed fewer Newton iterations than gear integration for the same error on a sample grid of that cell. That sample run was not kept. The bare TG output of wt_tgmux2_1 rings under the trapezoidal rule, so the other cells keep gear integration.
+The options are looser than signoff's own, and wt_tgseg8i_1 integrates by the trapezoidal rule, which needed fewer Newton iterations than gear integration for the same error on a sample grid of that cell. That sample run was not kept. The bare TG output of wt_tgmux2_1 rings under the trapezoidal rule, so the other cells keep gear integration. That output also follows a slow ramp so smoothly that ngspice's truncation control takes steps of a tenth of the transient, and a delay measured between such steps comes out short, so the edges of a pass output step at most 20 ps (section 10.6).
 
 Every transient sets all its sources and loads, so that its result should not depend on the session it runs in. In tests/test_characterise.py an inverter's grid split over three processes must give the same Liberty to the last digit as one process. The leakage sweep and the select-arc margin run in sessions of their own decks.
 
@@ -583,7 +584,7 @@ The folders are laid out as below.
 
 ## 9. Tests and faults
 
-`make check` runs pytest on tests/, then the block timing of section 7.3, the timing cross-check of section 7.4 and `signoff run signoff/whittle.toml`. Every stage runs, and any failing fails the check. pytest covers the layout build on good and bad input with the pin rules of section 4.1, the pin directions read from the schematics, the schematic writer against the committed schematics, the views of each cell, the select-pair behaviour of the functional models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1, the drive and area checks of section 6, wt_tgmux2_1 and wt_tmux2i_1 drawn at twice the standard width and passing signoff's drc and lvs and `signoff extract` from a configuration under build/twice/, with wt_tmux2i_1 at four times as a listed miss, wt_selbuf_4 at 32 and 3 fingers drawn as wts_selbuf_f32 and wts_selbuf_f3 and passing the same checks from a configuration under build/fingers/ with the gate widths of their schematics, the 3-finger cell also the pin access test of section 7.1, the default LEF of wt_selbuf_4 rebuilt against the committed one, finger counts of 0, 33, 2.5 and a word refused by the layout build and the schematic writer, the schematic's gate widths at 1, 3 and 32 fingers, and the subcircuit and GDS cell renamed by `name`, the pin access test of section 7.1 on every library cell and on the cases in tests/cases/pinaccess/, and study steps 1 and 2 of section 7.6. There, case_strap has a pin hemmed in by two straps at minimum spacing and must fail in all 28 placements, and case_pad, the same cell with that pin widened to a pad, must pass. tests/test_plan.py holds the plan's groups, select buffer fingers, nets and names, and refuses a candidate just past each limit of n, k, TG width and driver factor, naming the field and writing nothing. tests/test_route.py holds the floor plan, the flow configuration, the fill cells, the placement Liberty with a hand check of one pin capacitance, the reading of violations and of the Y net's capacitance, and the instance check of review finding R5 on the cases in tests/cases/route/. tests/test_study.py reuses a routed record, routes again after a generator change, keeps going past a failed candidate, and routes the 8:1 candidate n3_k2_tg1_d1 from plan to instance check, which must pass with no detailed-route violation and must stop a copy of the routed netlist with a buffer inserted. tests/test_block.py, tests/test_timing.py, tests/test_crosscheck.py and tests/test_netsim.py test the checks of the routed block in sections 7.2 to 7.5. tests/test_driven_path.py times wt_tgmux2_1 behind kit gates in OpenSTA, on the committed Liberty, and in ngspice, on the extracted netlists, at tt and ss. sg13g2_inv_1 drives A0 while a second one holds A1 low, and sg13g2_buf_1 drives a wt_selbuf_4 whose pair switches the cell while two sg13g2_inv_1 hold its data pins, with each data pin high in turn. The inputs take a 50 ps ramp. At the max_capacitance of Y, OpenSTA must not lie more than 5% and 2 ps below ngspice on any edge, which fails today and is a listed miss (section 10.6). At 1 fF the two must agree within 0.75 to 1.3 times, which a factor of 2 in either falls outside, and each tool must see Y move with the sense that the case gives. The limit is tested just inside and past 5% and 2 ps, and the reader on missing, doubled and garbled lines. tests/test_tree64.py and tests/test_tree64_energy.py test the 64:1 reference bench of section 6.3. tests/test_characterise.py tests the characteriser's functions, arcs, when terms and side-state classes, its pick of the slowest side state with unequal delays in both orders, its slew cover just inside and just past 2% with unequal slews in both orders, its shortfall report, its settling limit just inside and just past 2%, its energy and charge arithmetic, its picks of pin capacitance and select-arc margin with unequal values in both orders, and its failures on missing and garbled netlists, a missing ngspice, an ngspice error, a failed measurement and unparsed output lines, none of which writes a Liberty. A failed run must stop the runs queued after it. A stand-in ngspice gives a two-state mux whose state of greater delay has the greater slew, the smaller slew, or the greater slew on one edge only, and the tables must take the greater slew of each edge in all of them. Kit runs with the kit nokit, a cell the kit lacks and a kit cell without an entry must fail. The tests run a two by two grid on an inverter from netlist to Liberty, in one process and split over three, which must give the same Liberty. They run sg13g2_mux2_1 at the one grid point 0.0186 ns and 1 fF, and its A0 to X transition table must lie within 2% of the greater slew of two plain transients, one for each level of A1, written apart from the characteriser, and its delays within 2% of those of one of the two. They also hold three figures of the committed Liberty to hand calculations, as the table below gives. tests/test_verilog.py tests the Liberty writer and reader, the table lookup at and between grid points and just outside them, and the models.
+`make check` runs pytest on tests/, then the block timing of section 7.3, the timing cross-check of section 7.4 and `signoff run signoff/whittle.toml`. Every stage runs, and any failing fails the check. pytest covers the layout build on good and bad input with the pin rules of section 4.1, the pin directions read from the schematics, the schematic writer against the committed schematics, the views of each cell, the select-pair behaviour of the functional models of wt_tgmux2_1, wt_tmux2i_1 and wt_tgseg8i_1, the drive and area checks of section 6, wt_tgmux2_1 and wt_tmux2i_1 drawn at twice the standard width and passing signoff's drc and lvs and `signoff extract` from a configuration under build/twice/, with wt_tmux2i_1 at four times as a listed miss, wt_selbuf_4 at 32 and 3 fingers drawn as wts_selbuf_f32 and wts_selbuf_f3 and passing the same checks from a configuration under build/fingers/ with the gate widths of their schematics, the 3-finger cell also the pin access test of section 7.1, the default LEF of wt_selbuf_4 rebuilt against the committed one, finger counts of 0, 33, 2.5 and a word refused by the layout build and the schematic writer, the schematic's gate widths at 1, 3 and 32 fingers, and the subcircuit and GDS cell renamed by `name`, the pin access test of section 7.1 on every library cell and on the cases in tests/cases/pinaccess/, and study steps 1 and 2 of section 7.6. There, case_strap has a pin hemmed in by two straps at minimum spacing and must fail in all 28 placements, and case_pad, the same cell with that pin widened to a pad, must pass. tests/test_plan.py holds the plan's groups, select buffer fingers, nets and names, and refuses a candidate just past each limit of n, k, TG width and driver factor, naming the field and writing nothing. tests/test_route.py holds the floor plan, the flow configuration, the fill cells, the placement Liberty with a hand check of one pin capacitance, the reading of violations and of the Y net's capacitance, and the instance check of review finding R5 on the cases in tests/cases/route/. tests/test_study.py reuses a routed record, routes again after a generator change, keeps going past a failed candidate, and routes the 8:1 candidate n3_k2_tg1_d1 from plan to instance check, which must pass with no detailed-route violation and must stop a copy of the routed netlist with a buffer inserted. tests/test_block.py, tests/test_timing.py, tests/test_crosscheck.py and tests/test_netsim.py test the checks of the routed block in sections 7.2 to 7.5. tests/test_driven_path.py times wt_tgmux2_1 behind kit gates in OpenSTA, on the committed Liberty, and in ngspice, on the extracted netlists, at tt and ss. sg13g2_inv_1 drives A0 while a second one holds A1 low, and sg13g2_buf_1 drives a wt_selbuf_4 whose pair switches the cell while two sg13g2_inv_1 hold its data pins, with each data pin high in turn. The inputs take a 50 ps ramp. At the max_capacitance of Y, OpenSTA must not lie more than 5% and 2 ps below ngspice on any edge, which fails today and is a listed miss (section 10.6). At 1 fF the two must agree within 0.75 to 1.3 times, which a factor of 2 in either falls outside, and each tool must see Y move with the sense that the case gives. The limit is tested just inside and past 5% and 2 ps, and the reader on missing, doubled and garbled lines. tests/test_tree64.py and tests/test_tree64_energy.py test the 64:1 reference bench of section 6.3. tests/test_characterise.py tests the characteriser's functions, arcs, when terms and side-state classes, its pick of the slowest side state with unequal delays in both orders, its cover of delays and slews at one and at two probe points just inside and just past 2% with unequal figures in both orders, its shortfall report in delay and in slew, the time step limit on the edges of a pass output, its settling limit just inside and just past 2%, its energy and charge arithmetic, its picks of pin capacitance and select-arc margin with unequal values in both orders, and its failures on missing and garbled netlists, a missing ngspice, an ngspice error, a failed measurement and unparsed output lines, none of which writes a Liberty. A failed run must stop the runs queued after it. A stand-in ngspice gives a two-state mux whose state of greater delay has the greater slew, the smaller slew, or the greater slew on one edge only, and the tables must take the greater slew of each edge in all of them. It also gives a mux whose state of the greater delay sum has the faster second edge, and each delay table must take the slower state of its edge. Kit runs with the kit nokit, a cell the kit lacks and a kit cell without an entry must fail. The tests run a two by two grid on an inverter from netlist to Liberty, in one process and split over three, which must give the same Liberty. They run sg13g2_mux2_1 at the one grid point 0.0186 ns and 1 fF, and its A0 to X transition table must lie within 2% of the greater slew of two plain transients, one for each level of A1, written apart from the characteriser, and each of its delays within 2% of the slower of the two on its edge. Two cells are held the same way on the committed Liberty. The falling delay of A0 to Y of wt_tmux2i_1 at 0.3294 ns and 1 fF at tt must lie within 5% of the slower of its two A1 states, and the rising delay of A0 to Y of wt_tgmux2_1 at 2.5074 ns and 1 fF within 5% of the slower of its two. They also hold three figures of the committed Liberty to hand calculations, as the table below gives. tests/test_verilog.py tests the Liberty writer and reader, the table lookup at and between grid points and just outside them, and the models.
 
 | figure | hand calculation | allowed |
 |---|---|---|
@@ -591,9 +592,9 @@ The folders are laid out as below.
 | cell_rise and cell_fall of wt_tmux2i_1 A0 to Y at tt, 0.0186 ns, 0.3 pF | 0.693 times the pull-up or pull-down resistance of section 6.1 times 0.3 pF | 0.85 to 1.15 times |
 | select-arc margin of wt_tgmux2_1 at tt | 0.693 times the pull-up of sg13g2_inv_1 in section 10.4, 4084 ohm, times 0.0234 pF and the A0 capacitance | 0.5 to 1.2 times |
 
-A swapped edge moves each delay of wt_tmux2i_1 by about 40%, and a factor of 2 in any of the three figures falls outside its range. The margin comes out at 0.68 times its estimate, because the driver sits near its rail, where its resistance is below the switching resistance.
+A swapped edge moves each delay of wt_tmux2i_1 by about 40%, and a factor of 2 in any of the three figures falls outside its range. The margin comes out at 0.67 times its estimate, because the driver sits near its rail, where its resistance is below the switching resistance.
 
-signoff plants three faults in a copy of the project. tests/faults/tg_drop_pmos.patch removes one PMOS of a TG from wt_tgmux2_1's layout source, and its LVS must fail. tests/faults/mux2_swap_inputs.patch swaps A0 and A1 of wt_tgmux2_1 in both its schematic and its layout source, so LVS still passes while the transistors disagree with the Verilog, and its logic check must fail. tests/faults/cover_delay_class_only.patch makes the characteriser's slew cover keep the class of the greatest delay alone, so each transition table comes from that class, and the side-state tests of tests/test_characterise.py must fail, among them the test of sg13g2_mux2_1 against plain transients.
+signoff plants three faults in a copy of the project. tests/faults/tg_drop_pmos.patch removes one PMOS of a TG from wt_tgmux2_1's layout source, and its LVS must fail. tests/faults/mux2_swap_inputs.patch swaps A0 and A1 of wt_tgmux2_1 in both its schematic and its layout source, so LVS still passes while the transistors disagree with the Verilog, and its logic check must fail. tests/faults/cover_delay_class_only.patch makes the characteriser's cover keep the class of the greatest delay sum alone, so each delay and transition table comes from that class, and the side-state tests of tests/test_characterise.py must fail, among them the test of sg13g2_mux2_1 against plain transients.
 
 ## 10. Measured figures
 
@@ -666,34 +667,34 @@ The decks in tests/cases/review/ simulate two cases of the second plan review on
 
 ### 10.6 Characterisation
 
-The times below come from commit 4814a5c on 2026-12-20, on this eight-core machine. The eight-worker run is the characterisation of `make views`, with nothing else running. The two-worker run is `python3 -m whittle.characterise --workers 2` under `taskset -c 0,1`, and the one-worker run is the same command with `--workers 1` under `taskset -c 2`, both started together. The ngspice CPU time is the user and system time of the characteriser's child processes, and the ngspice time by kind is the sum of the runs' own times in the characteriser's log.
+The times below come from the characteriser of commit 56cc1f4 on 2026-12-21, on this eight-core machine. The eight-worker run is `python3 -m whittle.characterise`, the command of `make lib`, with nothing else running. The two-worker run is the same command with `--workers 2` under `taskset -c 0,1`, and the one-worker run with `--workers 1` under `taskset -c 2`, both started together. All three wrote the same Liberty to the last digit. The ngspice CPU time is the user and system time of the characteriser's child processes, and the ngspice time by kind is the sum of the runs' own times in the characteriser's log. The first grids are those of the class of the greatest delay sum, and the cover grids those that the delays and slews add.
 
-| run | wall time (s) | ngspice CPU (s) | probes (s) | delay grids (s) | cover grids (s) | leakage, quiet edges and margin (s) |
+| run | wall time (s) | ngspice CPU (s) | probes (s) | first grids (s) | cover grids (s) | leakage, quiet edges and margin (s) |
 |---|---|---|---|---|---|---|
-| eight workers | 101 | 779 | 113 | 354 | 289 | 42 |
-| two workers on two cores | 403 | 793 | 97 | 366 | 307 | 32 |
-| one worker on one core | 776 | 764 | 93 | 353 | 297 | 31 |
+| eight workers | 120 | 929 | 229 | 353 | 331 | 44 |
+| two workers on two cores | 440 | 867 | 163 | 343 | 345 | 30 |
+| one worker on one core | 1011 | 997 | 160 | 399 | 419 | 30 |
 
-Split over eight and over two processes, the CPU time grew by 2.0% and 3.8% from the one-process run. The four cells take 6.7 minutes on two cores, within the 10 minutes of the architecture's budget for 12 cells, and 1.7 minutes on eight, within its 3 minutes. wt_tgseg8i_1 needs about 85% of the ngspice time. The cover costs its own grids and the probes of the classes it adds, about 370 s of ngspice time, so about 185 s of the two-core run and 45 s of the eight-core run. The earlier characteriser, which ran each cell and corner in one process and took the transition tables from the delay's class, took 286 s on two cores and 202 s on eight on commit 0966690.
+The one-worker run took more ngspice CPU than the two split runs, and why was not looked into. The four cells take 7.3 minutes on two cores, within the 10 minutes of the architecture's budget for 12 cells, and 2.0 minutes on eight, within its 3 minutes. wt_tgseg8i_1 needs about 85% of the ngspice time. The cover's grids take about 40% of the ngspice time, and the probes, now at two slews, about 20%.
 
-`python3 -m whittle.characterise --every-class`, the command of `make classes`, runs the grid of every class. With the characteriser of commit a8201f4 and eight workers it took 13.4 minutes and 5936 s of ngspice CPU on 2026-12-20. The cover fell short of every class by at most 2.11%, at S0 to Y of wt_tgseg8i_1 in the negative sense at ss, against the 5% tolerance of signoff's arcs check. The cover's grids of wt_tmux2i_1 and wt_selbuf_4 fell short by nothing, those of wt_tgmux2_1 by at most 0.45%, and the data arcs of wt_tgseg8i_1 by at most 1.0%.
+`python3 -m whittle.characterise --every-class`, the command of `make classes`, runs the grid of every class. With the characteriser of commit 56cc1f4 and eight workers it took 12.2 minutes and 5715 s of ngspice CPU on 2026-12-21. The cover fell short of every class by at most 1.73% in delay, at S0 to Y of wt_tgseg8i_1 in the positive sense at tt, and by at most 2.11% in slew, at S0 to Y of wt_tgseg8i_1 in the negative sense at ss, against the 5% tolerance of signoff's arcs check. The cover's grids of wt_tmux2i_1 and wt_selbuf_4 fell short by nothing. Those of wt_tgmux2_1 fell short by at most 0.47% in delay and 0.07% in slew, and those of the data arcs of wt_tgseg8i_1 by at most 0.18% and 1.59%.
 
-Against the Liberty committed at 592071e, the typical transition tables rose by up to 13% on the data arcs of wt_tmux2i_1 and wt_tgseg8i_1 and by up to 34% on the select arcs of wt_tgseg8i_1. With 64 classes probed instead of four routings, the typical S0 delay tables of wt_tgseg8i_1 rose by up to 8.5%, and the S0 capacitance from 11.41 to 13.60 fF.
+Against the Liberty committed at f288210, where each delay table came from the class of the greatest delay sum alone, the delay tables of wt_tmux2i_1 rose by up to 14.2% at tt and 15.0% at ss, at 0.0186 ns and 1 fF, and those of wt_tgseg8i_1 by up to 6.6%. The delay tables of wt_tgmux2_1 rose by up to 7.3% at tt and 9.3% at ss, at 2.5074 ns and 1 fF, where the step limit of its pass output took effect. There the rising delay of A0 to Y at tt went from 38.6 ps to 41.4 ps. No transition table moved by more than 2.3%.
 
-`signoff run signoff/whittle.toml --only models,rebuilt` on the Liberty of commit 4814a5c passed all 425 items of the arcs check, among them 24 at the sharpest bends of the tables. Its closest item came to 0.82 of its tolerance, the fall slew of S1 to Y of wt_tgseg8i_1 in the positive sense at tt with 0.174 ns and 23.4 fF. There the table gives 117.1 ps, from a class that signoff's sample of side states did not hold, while the sample gave 103.6 to 112.5 ps.
+`signoff run signoff/whittle.toml --only models,rebuilt` on the Liberty of commit 56cc1f4 on 2026-12-21 passed all 425 items of the arcs check, among them 24 at the sharpest bends of the tables, and the liberty, logic and rebuilt checks.
 
-The select-arc margin of wt_tgmux2_1, written in the Liberty, is 58.3 ps at tt and 79.9 ps at ss.
+The select-arc margin of wt_tgmux2_1, written in the Liberty, is 57.8 ps at tt and 79.3 ps at ss.
 
-The driven paths of section 9 gave the delays below at the 0.0234 pF max_capacitance of Y, from `build/venv/bin/python -m pytest -s tests/test_driven_path.py` on commit 9bdd5ab on 2026-12-21. Each delay runs from the 50% point of the first gate's input to that of Y, and the ratio is OpenSTA over ngspice.
+The driven paths of section 9 gave the delays below at the 0.0234 pF max_capacitance of Y, from `build/venv/bin/python -m pytest -s tests/test_driven_path.py` on commit 56cc1f4 on 2026-12-21. Each delay runs from the 50% point of the first gate's input to that of Y, and the ratio is OpenSTA over ngspice.
 
 | path | input edge | Y | tt OpenSTA (ps) | tt ngspice (ps) | tt ratio | ss OpenSTA (ps) | ss ngspice (ps) | ss ratio |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 into A0, A1 low | rise | fall | 99.1 | 129.6 | 0.764 | 155.2 | 204.5 | 0.759 |
-| sg13g2_inv_1 into A0, A1 low | fall | rise | 108.9 | 156.7 | 0.695 | 166.4 | 242.0 | 0.688 |
-| sg13g2_buf_1 into wt_selbuf_4, A1 high | rise | rise | 207.1 | 259.2 | 0.799 | 321.1 | 404.4 | 0.794 |
+| sg13g2_inv_1 into A0, A1 low | rise | fall | 99.1 | 129.6 | 0.765 | 155.1 | 204.5 | 0.759 |
+| sg13g2_inv_1 into A0, A1 low | fall | rise | 108.9 | 156.7 | 0.695 | 166.3 | 242.0 | 0.687 |
+| sg13g2_buf_1 into wt_selbuf_4, A1 high | rise | rise | 207.1 | 259.2 | 0.799 | 321.2 | 404.4 | 0.794 |
 | sg13g2_buf_1 into wt_selbuf_4, A1 high | fall | fall | 195.5 | 229.2 | 0.853 | 306.8 | 362.2 | 0.847 |
-| sg13g2_buf_1 into wt_selbuf_4, A0 high | rise | fall | 200.4 | 234.8 | 0.854 | 313.5 | 370.4 | 0.846 |
-| sg13g2_buf_1 into wt_selbuf_4, A0 high | fall | rise | 202.9 | 258.1 | 0.786 | 315.9 | 403.6 | 0.783 |
+| sg13g2_buf_1 into wt_selbuf_4, A0 high | rise | fall | 200.5 | 234.8 | 0.854 | 313.5 | 370.4 | 0.846 |
+| sg13g2_buf_1 into wt_selbuf_4, A0 high | fall | rise | 202.9 | 258.1 | 0.786 | 315.8 | 403.6 | 0.782 |
 
 OpenSTA lies 24 to 31% below ngspice on the data paths and 15 to 22% below on the select paths, against the 5% of signoff's arcs tolerance. The TG takes the difference from the driver's resistance times the load beyond it, which lies in neither the driver's arc nor the TG's. signoff's arcs check holds the tables to ideal sources at every load up to the max_capacitance, so a table that took in a driver's time would miss its tolerance wherever the path misses 5%. In the same run at 1 fF, OpenSTA lay 7 to 17% above ngspice on the data paths, and 3.0% (tt) and 3.6% (ss) below it on the select path with A0 high and Y rising. Taken as linear in the load between the two runs, that path reaches 5% short at about 3 fF, below the 6.9 to 7.8 fF of one data pin of the library's cells, so a load limit cannot bring every path within 5% and leave the cell a load to drive.
 
@@ -701,7 +702,7 @@ The input capacitances of the Liberty are listed below, in fF.
 
 | cell | pins | tt | ss |
 |---|---|---|---|
-| wt_tgmux2_1 | A0, A1 | 6.93, 7.51 | 7.21, 7.83 |
+| wt_tgmux2_1 | A0, A1 | 6.93, 7.50 | 7.20, 7.82 |
 | wt_tgmux2_1 | S, S_N | 3.78, 3.72 | 3.67, 3.60 |
 | wt_tmux2i_1 | A0, A1 | 7.82, 7.64 | 7.59, 7.41 |
 | wt_tmux2i_1 | S, S_N | 5.63, 5.62 | 5.38, 5.37 |
@@ -719,9 +720,9 @@ The delays of the main arcs at 0.0966 ns and 0.0234 pF, the point of the Verilog
 |---|---|---|---|
 | wt_tgmux2_1 | A0 to Y | 77, 76 | 106, 103 |
 | wt_tgmux2_1 | S to Y, when !A0&A1 | 101, 93 | 135, 126 |
-| wt_tmux2i_1 | A0 to Y | 141, 110 | 205, 159 |
+| wt_tmux2i_1 | A0 to Y | 141, 115 | 205, 166 |
 | wt_tmux2i_1 | S to Y, when A0&!A1 | 140, 113 | 206, 167 |
-| wt_tgseg8i_1 | A0 to Y | 226, 231 | 347, 358 |
+| wt_tgseg8i_1 | A0 to Y | 232, 231 | 356, 358 |
 | wt_tgseg8i_1 | S0 to Y, positive sense | 247, 255 | 378, 388 |
 | wt_tgseg8i_1 | S2 to Y, positive sense | 144, 119 | 214, 177 |
 | wt_selbuf_4 | A to S_N | 70, 66 | 90, 84 |
