@@ -140,7 +140,8 @@ the cases, and section 2.2 the runs.
        design other than block/mux64 gets no margin
        (``tests/test_driven_path.py``, README section 10.6,
        ``whittle-tree:case:tgmux-driven-path``).
-       The select arcs of wt_tgseg8i_1 carry no margin, see
+       The select arcs of wt_tgseg8i_1 are slower than their tables behind
+       sg13g2_inv_1 and carry no margin, see
        ``whittle-tree:case:seg8-driver-load``.
    * - 2
      - Without arcs from S_N, STA cannot see a complement that arrives late or
