@@ -581,7 +581,7 @@ class StandIn:
     """A session that answers each edge from the levels of A1, as a table says."""
 
     slews = {}                         # level of A1: (first, second) edge slew in s
-    delays = {0: (50e-12, 50e-12), 1: (45e-12, 45e-12)}       # the same for delay
+    delays = {}                        # the same for delay
 
     def __init__(self, deck_text, folder, name):
         self.folder = Path(folder)
@@ -620,16 +620,11 @@ class StandIn:
         self.closed = True
 
 
-@pytest.mark.parametrize("slews", [
-    {0: (40e-12, 30e-12), 1: (30e-12, 40e-12)},
-    {0: (30e-12, 40e-12), 1: (40e-12, 30e-12)},
-    {0: (30e-12, 30e-12), 1: (40e-12, 40e-12)},
-    {0: (40e-12, 40e-12), 1: (30e-12, 30e-12)},
-])
-def test_table_covers_the_slew_of_both_side_states(tmp_path, monkeypatch, slews):
-    # A1 = 0 has the greater delay in every case, so its grid gives the delays
+def stand_in_arc(tmp_path, monkeypatch, slews, delays):
+    """The A0 timing group of the stand-in mux on a two by two grid."""
     monkeypatch.setattr(characterise, "Session", StandIn)
     monkeypatch.setattr(StandIn, "slews", slews)
+    monkeypatch.setattr(StandIn, "delays", delays)
     monkeypatch.setattr(characterise, "SLEWS", [0.0186, 0.3294])
     monkeypatch.setattr(characterise, "LOADS", [0.001, 0.0648])
     (tmp_path / "case_mux.spice").write_text(CASE_MUX_NETLIST)
@@ -638,8 +633,20 @@ def test_table_covers_the_slew_of_both_side_states(tmp_path, monkeypatch, slews)
 
     cell = characterise.characterise("case_mux", TT, tmp_path / "case_mux.spice", lef,
                                      tmp_path / "work", design=CASE_MUX)
-    timing = next(t for t in next(p for p in cell.pins if p.name == "Y").timings
-                  if t.related == "A0")
+    return next(t for t in next(p for p in cell.pins if p.name == "Y").timings
+                if t.related == "A0")
+
+
+@pytest.mark.parametrize("slews", [
+    {0: (40e-12, 30e-12), 1: (30e-12, 40e-12)},
+    {0: (30e-12, 40e-12), 1: (40e-12, 30e-12)},
+    {0: (30e-12, 30e-12), 1: (40e-12, 40e-12)},
+    {0: (40e-12, 40e-12), 1: (30e-12, 30e-12)},
+])
+def test_table_covers_the_slew_of_both_side_states(tmp_path, monkeypatch, slews):
+    # A1 = 0 has the greater delay in every case, so its grid gives the delays
+    timing = stand_in_arc(tmp_path, monkeypatch, slews,
+                          {0: (50e-12, 50e-12), 1: (45e-12, 45e-12)})
     for kind in ("rise_transition", "fall_transition"):
         assert timing.tables[kind].values == [[pytest.approx(0.040)] * 2] * 2
     assert timing.tables["cell_rise"].values == [[pytest.approx(0.050)] * 2] * 2
@@ -654,19 +661,8 @@ def test_table_covers_the_slew_of_both_side_states(tmp_path, monkeypatch, slews)
     {0: (40e-12, 40e-12), 1: (50e-12, 50e-12)},
 ])
 def test_table_covers_the_delay_of_both_side_states(tmp_path, monkeypatch, delays):
-    monkeypatch.setattr(characterise, "Session", StandIn)
-    monkeypatch.setattr(StandIn, "slews", {0: (40e-12, 40e-12), 1: (40e-12, 40e-12)})
-    monkeypatch.setattr(StandIn, "delays", delays)
-    monkeypatch.setattr(characterise, "SLEWS", [0.0186, 0.3294])
-    monkeypatch.setattr(characterise, "LOADS", [0.001, 0.0648])
-    (tmp_path / "case_mux.spice").write_text(CASE_MUX_NETLIST)
-    lef = tmp_path / "case_mux.lef"
-    lef.write_text(SIZE.read_text().replace("case_inv", "case_mux"))
-
-    cell = characterise.characterise("case_mux", TT, tmp_path / "case_mux.spice", lef,
-                                     tmp_path / "work", design=CASE_MUX)
-    timing = next(t for t in next(p for p in cell.pins if p.name == "Y").timings
-                  if t.related == "A0")
+    timing = stand_in_arc(tmp_path, monkeypatch, {0: (40e-12, 40e-12), 1: (40e-12, 40e-12)},
+                          delays)
     for kind, edge in (("cell_rise", 0), ("cell_fall", 1)):
         slowest = max(state[edge] for state in delays.values()) * 1e9
         assert timing.tables[kind].values == [[pytest.approx(slowest)] * 2] * 2
