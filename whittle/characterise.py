@@ -596,9 +596,9 @@ def edge_commands(edge, design, inputs, corner, kohm, tag, inverted=()):
     for pin, value in edge.loads.items():
         commands.append(f"alter c{node(pin)} = {value * 1e-12:.6g}")
 
-    # A bare TG output follows a slow ramp so smoothly that the truncation
-    # control takes steps of a tenth of the run, and a delay interpolated
-    # between them fell up to 9% short, so such edges get a finer limit
+    # Edges of a pass output step at most PASS_STEP. A bare TG output follows
+    # a slow ramp so smoothly that the truncation control takes steps of a
+    # tenth of the run, and a delay measured between them fell up to 9% short.
     limit = stop / 10
     if edge.output in design.passes:
         limit = min(limit, PASS_STEP)
