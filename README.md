@@ -600,22 +600,22 @@ signoff plants three faults in a copy of the project. tests/faults/tg_drop_pmos.
 
 ### 10.1 CI stage times
 
-The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run` on clean clones. Commit adada7b was run with all eight cores of the machine on 2026-12-20. Commit 8c5d701, which times the 64:1 bench from its select input and adds tests/test_tree64_select.py, was run held to two cores by `taskset -c 0,1` on 2026-12-20, and for all but its last seven minutes `make tree64-full` ran beside it on cores 2 to 7. Commit e0d220a, which adds study steps 1 and 2 with the 8:1 route in pytest and wt_selbuf_4 at 32 and 3 fingers, was run held to two cores by `taskset -c 0,1` on 2026-12-21. The study routes of section 10.11 ran beside it on cores 2 to 7 for its first 36 minutes, and a build of block/mux64 and a pytest run of another clone for 8 minutes after that. The library stage extracts and characterises the cells, the block stage routes block/mux64, and the check stage holds pytest, the block timing, the timing cross-check and signoff, whose spec check runs tree64 and tree64_energy. pytest passed 670 tests on 8c5d701 and 786 on e0d220a, each with one expected failure, the listed miss of section 4, and every run ended SIGNOFF OPEN with exit 0.
+The time of each CI stage is printed in the CI log as `stage NAME: N s`. The figures below come from `CI=true HOME=$(mktemp -d) bash .ci/run` on clean clones. Commit adada7b was run with all eight cores of the machine on 2026-12-20. Commit e0d220a, which adds study steps 1 and 2 with the 8:1 route in pytest and wt_selbuf_4 at 32 and 3 fingers, was run held to two cores by `taskset -c 0,1` on 2026-12-21. The study routes of section 10.11 ran beside it on cores 2 to 7 for its first 36 minutes, and a build of block/mux64 and a pytest run of another clone for 8 minutes after that. Commit 52ad02e, which adds tests/test_driven_path.py and the characteriser's delay cover, was run held to two cores by `taskset -c 0,1` on 2026-12-21, and a second clone of it ran `.ci/run` on cores 2 to 7 beside it for its first 27 minutes. The library stage extracts and characterises the cells, the block stage routes block/mux64, and the check stage holds pytest, the block timing, the timing cross-check and signoff, whose spec check runs tree64 and tree64_energy. pytest passed 786 tests on e0d220a with one expected failure, the listed miss of section 4, and 836 on 52ad02e with five, that miss and the four driven paths of section 10.6. Every run ended SIGNOFF OPEN with exit 0.
 
-| stage | two cores, 8c5d701 (s) | two cores, e0d220a (s) | eight cores, adada7b (s) | architecture's budget, two cores (s) |
+| stage | two cores, e0d220a (s) | two cores, 52ad02e (s) | eight cores, adada7b (s) | architecture's budget, two cores (s) |
 |---|---|---|---|---|
-| install (apt, venv, pip) | 15 | 19 | 17 | 240 |
-| library (GDS, LEF, extraction, Liberty and Verilog of four cells) | 506 | 562 | 154 | 840 for 12 cells |
-| block (block/mux64 through OpenROAD-flow-scripts) | 210 | 212 | 124 | 360 |
-| pytest | 417 | 661 | 252 | 360 |
-| block timing | 2 | 2 | 2 | |
-| timing cross-check | 48 | 37 | 39 | |
-| signoff run | 1576 | 1701 | 520 | 1260 |
-| of which the spec check, with tree64 and tree64_energy | 1514 | 1636 | 479 | 780 |
-| check (pytest, timing, cross-check and signoff run) | 2047 | 2406 | 815 | |
-| whole run | 2778 | 3199 | 1110 | 3060 |
+| install (apt, venv, pip) | 19 | 20 | 17 | 240 |
+| library (GDS, LEF, extraction, Liberty and Verilog of four cells) | 562 | 547 | 154 | 840 for 12 cells |
+| block (block/mux64 through OpenROAD-flow-scripts) | 212 | 197 | 124 | 360 |
+| pytest | 661 | 740 | 252 | 360 |
+| block timing | 2 | 1 | 2 | |
+| timing cross-check | 37 | 27 | 39 | |
+| signoff run | 1701 | 1480 | 520 | 1260 |
+| of which the spec check, with tree64 and tree64_energy | 1636 | 1402 | 479 | 780 |
+| check (pytest, timing, cross-check and signoff run) | 2406 | 2252 | 815 | |
+| whole run | 3199 | 3016 | 1110 | 3060 |
 
-On two cores the run of e0d220a takes 53.3 minutes, within the 60 that CI allows and 2.3 minutes past the 51 of the architecture's budget. Every later change that adds CI time brings the two-core column up to date with its run, and a run past 60 minutes puts whittle-tree:ci:two-cores back in signoff/pending. pytest took 244 s more than on 8c5d701. Of that, the 8:1 study route took 133 s (section 10.11), and tests/test_selbuf_fingers.py took 95 s on four cores when run alone. tests/test_tree64_select.py took 15.2 s when run alone on one core. In the run of 8c5d701 signoff ran tree64 at both corners in 3.7 minutes and tree64_energy in 21.5 minutes, beside its other checks, among them the arcs check at 862 s, and in the run of e0d220a the arcs check took 963 s. On eight cores, in the run of adada7b, the two benches took 2.2 and 7.9 minutes. The architecture's budget gives them 3 and 10 minutes, and signoff/pending keeps that miss (whittle-tree:review:R1). pytest lies above its line, and the signoff run too.
+On two cores the run of 52ad02e takes 50.3 minutes, within the 60 that CI allows and the 51 of the architecture's budget. The run of e0d220a took 53.3 minutes with the study routes beside it. Every later change that adds CI time brings the two-core column up to date with its run, and a run past 60 minutes puts whittle-tree:ci:two-cores back in signoff/pending. pytest took 79 s more than on e0d220a, of which tests/test_driven_path.py took 30 s when run alone. On e0d220a, the 8:1 study route took 133 s of pytest (section 10.11), and tests/test_selbuf_fingers.py took 95 s on four cores when run alone. tests/test_tree64_select.py took 15.2 s when run alone on one core. In the two-core run of commit 8c5d701 on 2026-12-20 signoff ran tree64 at both corners in 3.7 minutes and tree64_energy in 21.5 minutes, beside its other checks, among them the arcs check at 862 s. The arcs check took 963 s in the run of e0d220a and 970 s in that of 52ad02e. On eight cores, in the run of adada7b, the two benches took 2.2 and 7.9 minutes. The architecture's budget gives them 3 and 10 minutes, and signoff/pending keeps that miss (whittle-tree:review:R1). pytest lies above its line, and the signoff run too.
 
 ### 10.2 Cell areas and wiring
 
